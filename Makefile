@@ -1,0 +1,70 @@
+# sram16x16 build and run
+
+BLOCKS := sram_bitcell sram_precharge sram_write_driver sram_sense_amp sram_out_latch \
+          sram_decoder sram_se_timing sram_ctrl sram_header
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(BLOCKS:%=build/%.spice)
+CONFIG := signoff/sram16x16.toml
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: all netlists macro test sa-dc check-typeout clean
+.PRECIOUS: xschem/%.sch
+
+all: macro
+
+netlists: $(NETLISTS)
+
+# type out each schematic from its device list
+xschem/%.sch: xschem/blocks/%.cir xschem/typeout.py
+	python3 xschem/typeout.py $< $@
+
+# netlist each schematic with the kit's xschemrc
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build -N $*.spice $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# whole macro at the typical corner
+macro: $(NETLISTS)
+	signoff sim $(CONFIG) macro_tt --corner tt
+
+# every check of the configuration
+test: $(NETLISTS)
+	signoff run $(CONFIG)
+
+# sense amplifier operating point at every corner
+sa-dc: build/sram_sense_amp.spice
+	@mkdir -p build/sa_dc
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sa_dc/
+	@for corner in $(CORNERS); do \
+	  scripts/corner_header.sh $$corner > build/sa_dc/$$corner.sp || exit 1; \
+	  cat build/sram_sense_amp.spice benches/sa_dc.sp >> build/sa_dc/$$corner.sp; \
+	  echo "sa-dc: $$corner"; \
+	  (cd build/sa_dc && PDK=ihp-sg13g2 ngspice -b $$corner.sp > $$corner.log 2>&1) || \
+	    { echo "sa-dc: ngspice failed at $$corner, see build/sa_dc/$$corner.log"; exit 1; }; \
+	  for figure in vds_margin gain vmirror; do \
+	    grep -Eq "^$$figure = -?[0-9.]+" build/sa_dc/$$corner.log || \
+	      { echo "sa-dc: no $$figure at $$corner, see build/sa_dc/$$corner.log"; exit 1; }; \
+	  done; \
+	  grep -E '^(vds_margin|vds_margin_vdss|gain|vmirror|vcs|cin) = ' build/sa_dc/$$corner.log; \
+	done
+
+clean:
+	rm -rf build
+
+# typed-out files must equal what their scripts write now
+check-typeout:
+	@scratch=$$(mktemp -d); \
+	for block in $(BLOCKS); do \
+	  python3 xschem/typeout.py xschem/blocks/$$block.cir $$scratch/$$block.sch > /dev/null || exit 1; \
+	  cmp -s $$scratch/$$block.sch xschem/$$block.sch || { echo "xschem/$$block.sch is stale"; exit 1; }; \
+	done; \
+	python3 spice/typeout.py $$scratch > /dev/null && python3 benches/typeout.py $$scratch > /dev/null || exit 1; \
+	for file in sram16x16.spice sram_slice.spice; do \
+	  cmp -s $$scratch/$$file spice/$$file || { echo "spice/$$file is stale"; exit 1; }; \
+	done; \
+	for file in macro.sp macro_tt.sp wake.sp leakage.sp; do \
+	  cmp -s $$scratch/$$file benches/$$file || { echo "benches/$$file is stale"; exit 1; }; \
+	done; \
+	rm -rf $$scratch; echo "check-typeout: every typed-out file is current"

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of sram16x16 was reviewed against its specification before design work
+began, and again by a second reading of the plan. Each case below failed for the
+plan as it stood. The table gives the fix that the design carries and the bench or
+run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Read at ss_cold with a fixed chain from the clock to SAE: the bit lines
+       develop 170 mV to 225 mV, and more at faster corners.
+     - blocker
+     - The word-line pulse ends development. Its end is the arrival of a dummy
+       row, driven through copies of the decode gates, at the far end of the
+       array. The access device is 1.5 um long and each bit line carries a kit
+       MIM capacitor, so the differential lands between 40 mV and 130 mV.
+     - Row bl_differential, and the slice's printed smallest differential
+       (``bl_diff_min_mv``), 30 samples at every corner.
+   * - DR2
+     - Precharge returns at SAE, shorting the bit lines while the static sense
+       amplifier resolves.
+     - blocker
+     - PREON has its own tap. It follows LE falling in a read and the far-end fall
+       of the dummy row in a write.
+     - The slice prints the differential at LE fall (``bl_diff_le_min_mv``), and
+       row read_mismatch counts a read only with exactly one of SO and SOB high.
+   * - DR3
+     - The word line outlives SAE by one decode delay, so the bit lines swing far
+       more than the amplifier needs.
+     - major
+     - Both word-line edges pass the same decode gates as the dummy row, and SAE
+       follows the dummy row's far-end fall.
+     - The slice prints the swing just before precharge returns
+       (``bl_swing_mv``).
+   * - DR4
+     - Sense amplifier at fs_hot: the input pair leaves saturation, and a
+       single-ended second stage trips at a point set by the PMOS against the NMOS
+       threshold.
+     - major
+     - Wide mirror in weak inversion, input pair of 0.78 um2 at the length with
+       the highest threshold, and a PMOS differential second stage for each of SO
+       and SOB.
+     - ``make sa-dc`` (pair Vds less Vdsat and first-stage gain at every corner,
+       recorded in the design notes) and row sense_outputs_exclusive.
+   * - DR5
+     - The wake bench never collapses VDDP, and a long sleep costs too much
+       simulation time.
+     - major
+     - The wake bench starts asleep by initial conditions, with VDDP and its nets
+       at 0 V, and again at 0.5 V.
+     - Rows wake and wake_retention, and the printed VDDP at PDC release.
+   * - DR6
+     - PD rising 1 ns after a write edge clamps the word line before the slowest
+       cell has flipped.
+     - major
+     - PD is captured on VDD and takes effect only once the access latch (ACT) is
+       clear, which is after PREON.
+     - The wake bench's awake case raises PD 1 ns into a write and counts that
+       word in wake_retention.
+   * - DR7
+     - Wake with CLK running or stopped high: the input latches and the pulse
+       generator come up in arbitrary states.
+     - major
+     - PDC blocks the clock pulse, resets every timing latch and is released only
+       when VDDP has recovered and CLK is low.
+     - Wake cases with CLK stopped low, stopped high and running.
+   * - DR8
+     - The CEN rule left no setup time for the first read after wake.
+     - minor
+     - tWAKE runs from PD falling to the first access edge, and CEN may fall its
+       setup time before it.
+     - The wake bench applies tWAKE and the CEN setup of the datasheet.
+   * - DR9
+     - The slice starts with the cell and Q at 0, so a dead read path passes.
+     - major
+     - The cell and Q start at 1, a read counts only when Q moves while LE is high,
+       and flip_ns has no value unless both writes cross.
+     - Rows read_mismatch and write_mismatch, and the planted bitcell fault.
+   * - DR10
+     - The whole run overruns the CI time.
+     - major
+     - Initial conditions instead of long sleeps, one slice of the array for the
+       mismatch rows, minutes set on long benches and measured CPU times.
+     - The run-time table in the README.
+   * - DR11
+     - A header sized for 5% droop leaks several nA a bit at ff_hot.
+     - minor
+     - The header is sized for the read current and the stretch row stays printed.
+     - Row sleep_leakage (stretch) and the printed VDDP droop of the macro bench.
+   * - R2.1
+     - PD rising 0.5 ns into a read at ss_cold: power-down started at the end of
+       the word-line pulse, so PDC blocked the read and cleared Q.
+     - major
+     - Power-down waits for the access latch, which clears at PREON, after LE. The
+       output latch sits on VDD and needs no clear, so Q keeps the word read.
+     - Row read_held_through_power_down (awake case of the wake bench).
+   * - R2.2
+     - No test makes the self-test controller report a failure, so a controller
+       that always passes would be signed off.
+     - major
+     - The controller is not built yet. Its bench must force stuck bits at the
+       first, a middle and the last address, and at two addresses together, and
+       require fail with the right first failing address.
+     - Listed in ``signoff/pending`` until the controller lands.
+   * - R2.3
+     - After an idle edge with CLK stopped high, power-down either never starts or
+       Q is lost.
+     - major
+     - CLKP is gated by the latched CEN, so an idle edge starts no access, and the
+       header waits only for the access latch.
+     - Rows idle_edge_power_down and idle_edge_q_held (awake case of the wake
+       bench).

@@ -1,0 +1,59 @@
+* sram_se_timing
+.subckt sram_se_timing WLEN WEL PDC DWLF DWL WLON SAE LE PREON VDDP VSS
+
+* decode copy, the same gates and loads as one real row
+XDPB DPB WLON WLEN VDDP VDDP VDDP VSS sg13g2_nand4_1
+
+* predecode fan-out copy: the three other rows that share a real predecode output
+XDF1 DFO1 DPB VDDP VDDP VSS sg13g2_nor2_2
+XDF2 DFO2 DPB VDDP VDDP VSS sg13g2_nor2_2
+XDF3 DFO3 DPB VDDP VDDP VSS sg13g2_nor2_2
+
+XDND DSEL VSS DPB VDDP VSS sg13g2_nor2_2
+XDM1P DWLB DSEL VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u
+XDM1N DWLB DSEL VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XDM2P DWL DWLB VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=2
+XDM2N DWL DWLB VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=2
+
+* far-end receiver
+XRF1 DFN DWLF VDDP VSS sg13g2_inv_1
+
+* word lines off as soon as the dummy row arrives in a read, after the write tap in a write
+* The far end drives this gate directly, one stage earlier than the receiver's output.
+XWON WLON DWLF WEL DW VDDP VSS sg13g2_a21oi_2
+
+* shared reset of the timing latches
+XRST RSTN PREON PDC VDDP VSS sg13g2_nor2_1
+
+* fired latch, set once the dummy row has risen at the far end
+XFL1 FIRED DFN FIREDB VDDP VSS sg13g2_nand2_1
+XFL2 FIREDB RSTN FIRED VDDP VSS sg13g2_nand2_1
+
+* write tap, keeps the word line up for at least twice the slowest flip
+XWD1 WD1 FIRED VDDP VSS sg13g2_dlygate4sd3_1
+XWD2 WD2 WD1 VDDP VSS sg13g2_dlygate4sd3_1
+XWD3 DW WD2 VDDP VSS sg13g2_dlygate4sd3_1
+
+* sense enable, from the dummy row's fall in a read until PREON clears FIRED
+XSS SAEN WEL FIRED DFN VDDP VSS sg13g2_nand3_1
+
+* SAE driver, 16 amplifiers and 40 um of wire
+XSAB SAE SAEN VDDP VSS sg13g2_inv_8
+
+* resolve delay, SAE to LE, covers the slowest mismatch sample of the amplifier
+XT11 T11 SAE VDDP VSS sg13g2_dlygate4sd1_1
+XT12 LEON T11 VDDP VSS sg13g2_dlygate4sd1_1
+
+* LE width, longer than the latch's slower reset at ss_cold
+XT21 T21 LEON VDDP VSS sg13g2_dlygate4sd3_1
+XT22 LEOFF T21 VDDP VSS sg13g2_dlygate4sd1_1
+
+* LE pulse and driver, 16 latches and 40 um of wire
+XLEG LEI LEOFF LEON VDDP VSS sg13g2_nor2b_1
+XLEB LE LEI VDDP VSS sg13g2_buf_8
+
+* precharge return: after LE in a read, after the row has fallen in a write
+XPRR PRRN LEOFF VDDP VSS sg13g2_inv_1
+XPRW PRWN WEL DW DFN VDDP VSS sg13g2_nand3b_1
+XPRO PREON PRRN PRWN VDDP VSS sg13g2_nand2_1
+.ends
