@@ -98,14 +98,104 @@ rd14 d14_s d14 100
 vd15 d15_s 0 pwl(0 {vdd} 7n {vdd} 7.08n 0 47n 0 47.08n {vdd})
 rd15 d15_s d15 100
 
-* preset: awake and idle
+* preset: awake and idle, array loaded
 .ic v(xmacro.xheader.slp)=0 v(xmacro.xheader.pdci)=0 v(xmacro.xctrl.acti)=0 v(xmacro.wlen)=0 v(xmacro.xtiming.fired)=0 v(xmacro.xcolumn0.xlatch.store)=0
 + v(xmacro.xcolumn0.xlatch.storeb)={vdd} v(xmacro.xcolumn1.xlatch.store)=0 v(xmacro.xcolumn1.xlatch.storeb)={vdd} v(xmacro.xcolumn2.xlatch.store)={vdd} v(xmacro.xcolumn2.xlatch.storeb)=0 v(xmacro.xcolumn3.xlatch.store)={vdd}
 + v(xmacro.xcolumn3.xlatch.storeb)=0 v(xmacro.xcolumn4.xlatch.store)={vdd} v(xmacro.xcolumn4.xlatch.storeb)=0 v(xmacro.xcolumn5.xlatch.store)={vdd} v(xmacro.xcolumn5.xlatch.storeb)=0 v(xmacro.xcolumn6.xlatch.store)=0
 + v(xmacro.xcolumn6.xlatch.storeb)={vdd} v(xmacro.xcolumn7.xlatch.store)=0 v(xmacro.xcolumn7.xlatch.storeb)={vdd} v(xmacro.xcolumn8.xlatch.store)=0 v(xmacro.xcolumn8.xlatch.storeb)={vdd} v(xmacro.xcolumn9.xlatch.store)={vdd}
 + v(xmacro.xcolumn9.xlatch.storeb)=0 v(xmacro.xcolumn10.xlatch.store)=0 v(xmacro.xcolumn10.xlatch.storeb)={vdd} v(xmacro.xcolumn11.xlatch.store)={vdd} v(xmacro.xcolumn11.xlatch.storeb)=0 v(xmacro.xcolumn12.xlatch.store)={vdd}
 + v(xmacro.xcolumn12.xlatch.storeb)=0 v(xmacro.xcolumn13.xlatch.store)=0 v(xmacro.xcolumn13.xlatch.storeb)={vdd} v(xmacro.xcolumn14.xlatch.store)={vdd} v(xmacro.xcolumn14.xlatch.storeb)=0 v(xmacro.xcolumn15.xlatch.store)=0
-+ v(xmacro.xcolumn15.xlatch.storeb)={vdd}
++ v(xmacro.xcolumn15.xlatch.storeb)={vdd} v(xmacro.xdummy_c0.q)=0 v(xmacro.xdummy_c0.qb)={vdd} v(xmacro.xdummy_c1.q)=0 v(xmacro.xdummy_c1.qb)={vdd} v(xmacro.xdummy_c2.q)=0
++ v(xmacro.xdummy_c2.qb)={vdd} v(xmacro.xdummy_c3.q)=0 v(xmacro.xdummy_c3.qb)={vdd} v(xmacro.xdummy_c4.q)=0 v(xmacro.xdummy_c4.qb)={vdd} v(xmacro.xdummy_c5.q)=0
++ v(xmacro.xdummy_c5.qb)={vdd} v(xmacro.xdummy_c6.q)=0 v(xmacro.xdummy_c6.qb)={vdd} v(xmacro.xdummy_c7.q)=0 v(xmacro.xdummy_c7.qb)={vdd} v(xmacro.xdummy_c8.q)=0
++ v(xmacro.xdummy_c8.qb)={vdd} v(xmacro.xdummy_c9.q)=0 v(xmacro.xdummy_c9.qb)={vdd} v(xmacro.xdummy_c10.q)=0 v(xmacro.xdummy_c10.qb)={vdd} v(xmacro.xdummy_c11.q)=0
++ v(xmacro.xdummy_c11.qb)={vdd} v(xmacro.xdummy_c12.q)=0 v(xmacro.xdummy_c12.qb)={vdd} v(xmacro.xdummy_c13.q)=0 v(xmacro.xdummy_c13.qb)={vdd} v(xmacro.xdummy_c14.q)=0
++ v(xmacro.xdummy_c14.qb)={vdd} v(xmacro.xdummy_c15.q)=0 v(xmacro.xdummy_c15.qb)={vdd} v(xmacro.xcolumn0.xcell0.q)={vdd} v(xmacro.xcolumn0.xcell0.qb)=0 v(xmacro.xcolumn1.xcell0.q)=0
++ v(xmacro.xcolumn1.xcell0.qb)={vdd} v(xmacro.xcolumn2.xcell0.q)={vdd} v(xmacro.xcolumn2.xcell0.qb)=0 v(xmacro.xcolumn3.xcell0.q)=0 v(xmacro.xcolumn3.xcell0.qb)={vdd} v(xmacro.xcolumn4.xcell0.q)={vdd}
++ v(xmacro.xcolumn4.xcell0.qb)=0 v(xmacro.xcolumn5.xcell0.q)=0 v(xmacro.xcolumn5.xcell0.qb)={vdd} v(xmacro.xcolumn6.xcell0.q)={vdd} v(xmacro.xcolumn6.xcell0.qb)=0 v(xmacro.xcolumn7.xcell0.q)=0
++ v(xmacro.xcolumn7.xcell0.qb)={vdd} v(xmacro.xcolumn8.xcell0.q)={vdd} v(xmacro.xcolumn8.xcell0.qb)=0 v(xmacro.xcolumn9.xcell0.q)={vdd} v(xmacro.xcolumn9.xcell0.qb)=0 v(xmacro.xcolumn10.xcell0.q)=0
++ v(xmacro.xcolumn10.xcell0.qb)={vdd} v(xmacro.xcolumn11.xcell0.q)=0 v(xmacro.xcolumn11.xcell0.qb)={vdd} v(xmacro.xcolumn12.xcell0.q)={vdd} v(xmacro.xcolumn12.xcell0.qb)=0 v(xmacro.xcolumn13.xcell0.q)={vdd}
++ v(xmacro.xcolumn13.xcell0.qb)=0 v(xmacro.xcolumn14.xcell0.q)=0 v(xmacro.xcolumn14.xcell0.qb)={vdd} v(xmacro.xcolumn15.xcell0.q)=0 v(xmacro.xcolumn15.xcell0.qb)={vdd} v(xmacro.xcolumn0.xcell1.q)=0
++ v(xmacro.xcolumn0.xcell1.qb)={vdd} v(xmacro.xcolumn1.xcell1.q)={vdd} v(xmacro.xcolumn1.xcell1.qb)=0 v(xmacro.xcolumn2.xcell1.q)=0 v(xmacro.xcolumn2.xcell1.qb)={vdd} v(xmacro.xcolumn3.xcell1.q)={vdd}
++ v(xmacro.xcolumn3.xcell1.qb)=0 v(xmacro.xcolumn4.xcell1.q)=0 v(xmacro.xcolumn4.xcell1.qb)={vdd} v(xmacro.xcolumn5.xcell1.q)={vdd} v(xmacro.xcolumn5.xcell1.qb)=0 v(xmacro.xcolumn6.xcell1.q)=0
++ v(xmacro.xcolumn6.xcell1.qb)={vdd} v(xmacro.xcolumn7.xcell1.q)={vdd} v(xmacro.xcolumn7.xcell1.qb)=0 v(xmacro.xcolumn8.xcell1.q)=0 v(xmacro.xcolumn8.xcell1.qb)={vdd} v(xmacro.xcolumn9.xcell1.q)={vdd}
++ v(xmacro.xcolumn9.xcell1.qb)=0 v(xmacro.xcolumn10.xcell1.q)={vdd} v(xmacro.xcolumn10.xcell1.qb)=0 v(xmacro.xcolumn11.xcell1.q)=0 v(xmacro.xcolumn11.xcell1.qb)={vdd} v(xmacro.xcolumn12.xcell1.q)=0
++ v(xmacro.xcolumn12.xcell1.qb)={vdd} v(xmacro.xcolumn13.xcell1.q)={vdd} v(xmacro.xcolumn13.xcell1.qb)=0 v(xmacro.xcolumn14.xcell1.q)={vdd} v(xmacro.xcolumn14.xcell1.qb)=0 v(xmacro.xcolumn15.xcell1.q)=0
++ v(xmacro.xcolumn15.xcell1.qb)={vdd} v(xmacro.xcolumn0.xcell2.q)=0 v(xmacro.xcolumn0.xcell2.qb)={vdd} v(xmacro.xcolumn1.xcell2.q)={vdd} v(xmacro.xcolumn1.xcell2.qb)=0 v(xmacro.xcolumn2.xcell2.q)=0
++ v(xmacro.xcolumn2.xcell2.qb)={vdd} v(xmacro.xcolumn3.xcell2.q)=0 v(xmacro.xcolumn3.xcell2.qb)={vdd} v(xmacro.xcolumn4.xcell2.q)={vdd} v(xmacro.xcolumn4.xcell2.qb)=0 v(xmacro.xcolumn5.xcell2.q)={vdd}
++ v(xmacro.xcolumn5.xcell2.qb)=0 v(xmacro.xcolumn6.xcell2.q)=0 v(xmacro.xcolumn6.xcell2.qb)={vdd} v(xmacro.xcolumn7.xcell2.q)=0 v(xmacro.xcolumn7.xcell2.qb)={vdd} v(xmacro.xcolumn8.xcell2.q)={vdd}
++ v(xmacro.xcolumn8.xcell2.qb)=0 v(xmacro.xcolumn9.xcell2.q)=0 v(xmacro.xcolumn9.xcell2.qb)={vdd} v(xmacro.xcolumn10.xcell2.q)=0 v(xmacro.xcolumn10.xcell2.qb)={vdd} v(xmacro.xcolumn11.xcell2.q)={vdd}
++ v(xmacro.xcolumn11.xcell2.qb)=0 v(xmacro.xcolumn12.xcell2.q)=0 v(xmacro.xcolumn12.xcell2.qb)={vdd} v(xmacro.xcolumn13.xcell2.q)=0 v(xmacro.xcolumn13.xcell2.qb)={vdd} v(xmacro.xcolumn14.xcell2.q)=0
++ v(xmacro.xcolumn14.xcell2.qb)={vdd} v(xmacro.xcolumn15.xcell2.q)={vdd} v(xmacro.xcolumn15.xcell2.qb)=0 v(xmacro.xcolumn0.xcell3.q)=0 v(xmacro.xcolumn0.xcell3.qb)={vdd} v(xmacro.xcolumn1.xcell3.q)=0
++ v(xmacro.xcolumn1.xcell3.qb)={vdd} v(xmacro.xcolumn2.xcell3.q)=0 v(xmacro.xcolumn2.xcell3.qb)={vdd} v(xmacro.xcolumn3.xcell3.q)=0 v(xmacro.xcolumn3.xcell3.qb)={vdd} v(xmacro.xcolumn4.xcell3.q)={vdd}
++ v(xmacro.xcolumn4.xcell3.qb)=0 v(xmacro.xcolumn5.xcell3.q)=0 v(xmacro.xcolumn5.xcell3.qb)={vdd} v(xmacro.xcolumn6.xcell3.q)=0 v(xmacro.xcolumn6.xcell3.qb)={vdd} v(xmacro.xcolumn7.xcell3.q)=0
++ v(xmacro.xcolumn7.xcell3.qb)={vdd} v(xmacro.xcolumn8.xcell3.q)={vdd} v(xmacro.xcolumn8.xcell3.qb)=0 v(xmacro.xcolumn9.xcell3.q)=0 v(xmacro.xcolumn9.xcell3.qb)={vdd} v(xmacro.xcolumn10.xcell3.q)=0
++ v(xmacro.xcolumn10.xcell3.qb)={vdd} v(xmacro.xcolumn11.xcell3.q)={vdd} v(xmacro.xcolumn11.xcell3.qb)=0 v(xmacro.xcolumn12.xcell3.q)=0 v(xmacro.xcolumn12.xcell3.qb)={vdd} v(xmacro.xcolumn13.xcell3.q)=0
++ v(xmacro.xcolumn13.xcell3.qb)={vdd} v(xmacro.xcolumn14.xcell3.q)=0 v(xmacro.xcolumn14.xcell3.qb)={vdd} v(xmacro.xcolumn15.xcell3.q)={vdd} v(xmacro.xcolumn15.xcell3.qb)=0 v(xmacro.xcolumn0.xcell4.q)={vdd}
++ v(xmacro.xcolumn0.xcell4.qb)=0 v(xmacro.xcolumn1.xcell4.q)=0 v(xmacro.xcolumn1.xcell4.qb)={vdd} v(xmacro.xcolumn2.xcell4.q)={vdd} v(xmacro.xcolumn2.xcell4.qb)=0 v(xmacro.xcolumn3.xcell4.q)={vdd}
++ v(xmacro.xcolumn3.xcell4.qb)=0 v(xmacro.xcolumn4.xcell4.q)=0 v(xmacro.xcolumn4.xcell4.qb)={vdd} v(xmacro.xcolumn5.xcell4.q)=0 v(xmacro.xcolumn5.xcell4.qb)={vdd} v(xmacro.xcolumn6.xcell4.q)={vdd}
++ v(xmacro.xcolumn6.xcell4.qb)=0 v(xmacro.xcolumn7.xcell4.q)={vdd} v(xmacro.xcolumn7.xcell4.qb)=0 v(xmacro.xcolumn8.xcell4.q)=0 v(xmacro.xcolumn8.xcell4.qb)={vdd} v(xmacro.xcolumn9.xcell4.q)={vdd}
++ v(xmacro.xcolumn9.xcell4.qb)=0 v(xmacro.xcolumn10.xcell4.q)=0 v(xmacro.xcolumn10.xcell4.qb)={vdd} v(xmacro.xcolumn11.xcell4.q)=0 v(xmacro.xcolumn11.xcell4.qb)={vdd} v(xmacro.xcolumn12.xcell4.q)=0
++ v(xmacro.xcolumn12.xcell4.qb)={vdd} v(xmacro.xcolumn13.xcell4.q)={vdd} v(xmacro.xcolumn13.xcell4.qb)=0 v(xmacro.xcolumn14.xcell4.q)=0 v(xmacro.xcolumn14.xcell4.qb)={vdd} v(xmacro.xcolumn15.xcell4.q)=0
++ v(xmacro.xcolumn15.xcell4.qb)={vdd} v(xmacro.xcolumn0.xcell5.q)=0 v(xmacro.xcolumn0.xcell5.qb)={vdd} v(xmacro.xcolumn1.xcell5.q)={vdd} v(xmacro.xcolumn1.xcell5.qb)=0 v(xmacro.xcolumn2.xcell5.q)=0
++ v(xmacro.xcolumn2.xcell5.qb)={vdd} v(xmacro.xcolumn3.xcell5.q)=0 v(xmacro.xcolumn3.xcell5.qb)={vdd} v(xmacro.xcolumn4.xcell5.q)=0 v(xmacro.xcolumn4.xcell5.qb)={vdd} v(xmacro.xcolumn5.xcell5.q)=0
++ v(xmacro.xcolumn5.xcell5.qb)={vdd} v(xmacro.xcolumn6.xcell5.q)=0 v(xmacro.xcolumn6.xcell5.qb)={vdd} v(xmacro.xcolumn7.xcell5.q)=0 v(xmacro.xcolumn7.xcell5.qb)={vdd} v(xmacro.xcolumn8.xcell5.q)=0
++ v(xmacro.xcolumn8.xcell5.qb)={vdd} v(xmacro.xcolumn9.xcell5.q)=0 v(xmacro.xcolumn9.xcell5.qb)={vdd} v(xmacro.xcolumn10.xcell5.q)={vdd} v(xmacro.xcolumn10.xcell5.qb)=0 v(xmacro.xcolumn11.xcell5.q)=0
++ v(xmacro.xcolumn11.xcell5.qb)={vdd} v(xmacro.xcolumn12.xcell5.q)={vdd} v(xmacro.xcolumn12.xcell5.qb)=0 v(xmacro.xcolumn13.xcell5.q)={vdd} v(xmacro.xcolumn13.xcell5.qb)=0 v(xmacro.xcolumn14.xcell5.q)={vdd}
++ v(xmacro.xcolumn14.xcell5.qb)=0 v(xmacro.xcolumn15.xcell5.q)=0 v(xmacro.xcolumn15.xcell5.qb)={vdd} v(xmacro.xcolumn0.xcell6.q)=0 v(xmacro.xcolumn0.xcell6.qb)={vdd} v(xmacro.xcolumn1.xcell6.q)={vdd}
++ v(xmacro.xcolumn1.xcell6.qb)=0 v(xmacro.xcolumn2.xcell6.q)=0 v(xmacro.xcolumn2.xcell6.qb)={vdd} v(xmacro.xcolumn3.xcell6.q)={vdd} v(xmacro.xcolumn3.xcell6.qb)=0 v(xmacro.xcolumn4.xcell6.q)=0
++ v(xmacro.xcolumn4.xcell6.qb)={vdd} v(xmacro.xcolumn5.xcell6.q)=0 v(xmacro.xcolumn5.xcell6.qb)={vdd} v(xmacro.xcolumn6.xcell6.q)={vdd} v(xmacro.xcolumn6.xcell6.qb)=0 v(xmacro.xcolumn7.xcell6.q)=0
++ v(xmacro.xcolumn7.xcell6.qb)={vdd} v(xmacro.xcolumn8.xcell6.q)=0 v(xmacro.xcolumn8.xcell6.qb)={vdd} v(xmacro.xcolumn9.xcell6.q)={vdd} v(xmacro.xcolumn9.xcell6.qb)=0 v(xmacro.xcolumn10.xcell6.q)=0
++ v(xmacro.xcolumn10.xcell6.qb)={vdd} v(xmacro.xcolumn11.xcell6.q)={vdd} v(xmacro.xcolumn11.xcell6.qb)=0 v(xmacro.xcolumn12.xcell6.q)={vdd} v(xmacro.xcolumn12.xcell6.qb)=0 v(xmacro.xcolumn13.xcell6.q)=0
++ v(xmacro.xcolumn13.xcell6.qb)={vdd} v(xmacro.xcolumn14.xcell6.q)=0 v(xmacro.xcolumn14.xcell6.qb)={vdd} v(xmacro.xcolumn15.xcell6.q)={vdd} v(xmacro.xcolumn15.xcell6.qb)=0 v(xmacro.xcolumn0.xcell7.q)=0
++ v(xmacro.xcolumn0.xcell7.qb)={vdd} v(xmacro.xcolumn1.xcell7.q)=0 v(xmacro.xcolumn1.xcell7.qb)={vdd} v(xmacro.xcolumn2.xcell7.q)=0 v(xmacro.xcolumn2.xcell7.qb)={vdd} v(xmacro.xcolumn3.xcell7.q)={vdd}
++ v(xmacro.xcolumn3.xcell7.qb)=0 v(xmacro.xcolumn4.xcell7.q)=0 v(xmacro.xcolumn4.xcell7.qb)={vdd} v(xmacro.xcolumn5.xcell7.q)={vdd} v(xmacro.xcolumn5.xcell7.qb)=0 v(xmacro.xcolumn6.xcell7.q)=0
++ v(xmacro.xcolumn6.xcell7.qb)={vdd} v(xmacro.xcolumn7.xcell7.q)={vdd} v(xmacro.xcolumn7.xcell7.qb)=0 v(xmacro.xcolumn8.xcell7.q)=0 v(xmacro.xcolumn8.xcell7.qb)={vdd} v(xmacro.xcolumn9.xcell7.q)={vdd}
++ v(xmacro.xcolumn9.xcell7.qb)=0 v(xmacro.xcolumn10.xcell7.q)=0 v(xmacro.xcolumn10.xcell7.qb)={vdd} v(xmacro.xcolumn11.xcell7.q)={vdd} v(xmacro.xcolumn11.xcell7.qb)=0 v(xmacro.xcolumn12.xcell7.q)={vdd}
++ v(xmacro.xcolumn12.xcell7.qb)=0 v(xmacro.xcolumn13.xcell7.q)=0 v(xmacro.xcolumn13.xcell7.qb)={vdd} v(xmacro.xcolumn14.xcell7.q)=0 v(xmacro.xcolumn14.xcell7.qb)={vdd} v(xmacro.xcolumn15.xcell7.q)={vdd}
++ v(xmacro.xcolumn15.xcell7.qb)=0 v(xmacro.xcolumn0.xcell8.q)={vdd} v(xmacro.xcolumn0.xcell8.qb)=0 v(xmacro.xcolumn1.xcell8.q)=0 v(xmacro.xcolumn1.xcell8.qb)={vdd} v(xmacro.xcolumn2.xcell8.q)={vdd}
++ v(xmacro.xcolumn2.xcell8.qb)=0 v(xmacro.xcolumn3.xcell8.q)=0 v(xmacro.xcolumn3.xcell8.qb)={vdd} v(xmacro.xcolumn4.xcell8.q)=0 v(xmacro.xcolumn4.xcell8.qb)={vdd} v(xmacro.xcolumn5.xcell8.q)={vdd}
++ v(xmacro.xcolumn5.xcell8.qb)=0 v(xmacro.xcolumn6.xcell8.q)=0 v(xmacro.xcolumn6.xcell8.qb)={vdd} v(xmacro.xcolumn7.xcell8.q)=0 v(xmacro.xcolumn7.xcell8.qb)={vdd} v(xmacro.xcolumn8.xcell8.q)=0
++ v(xmacro.xcolumn8.xcell8.qb)={vdd} v(xmacro.xcolumn9.xcell8.q)=0 v(xmacro.xcolumn9.xcell8.qb)={vdd} v(xmacro.xcolumn10.xcell8.q)=0 v(xmacro.xcolumn10.xcell8.qb)={vdd} v(xmacro.xcolumn11.xcell8.q)=0
++ v(xmacro.xcolumn11.xcell8.qb)={vdd} v(xmacro.xcolumn12.xcell8.q)={vdd} v(xmacro.xcolumn12.xcell8.qb)=0 v(xmacro.xcolumn13.xcell8.q)=0 v(xmacro.xcolumn13.xcell8.qb)={vdd} v(xmacro.xcolumn14.xcell8.q)=0
++ v(xmacro.xcolumn14.xcell8.qb)={vdd} v(xmacro.xcolumn15.xcell8.q)=0 v(xmacro.xcolumn15.xcell8.qb)={vdd} v(xmacro.xcolumn0.xcell9.q)={vdd} v(xmacro.xcolumn0.xcell9.qb)=0 v(xmacro.xcolumn1.xcell9.q)={vdd}
++ v(xmacro.xcolumn1.xcell9.qb)=0 v(xmacro.xcolumn2.xcell9.q)={vdd} v(xmacro.xcolumn2.xcell9.qb)=0 v(xmacro.xcolumn3.xcell9.q)={vdd} v(xmacro.xcolumn3.xcell9.qb)=0 v(xmacro.xcolumn4.xcell9.q)={vdd}
++ v(xmacro.xcolumn4.xcell9.qb)=0 v(xmacro.xcolumn5.xcell9.q)={vdd} v(xmacro.xcolumn5.xcell9.qb)=0 v(xmacro.xcolumn6.xcell9.q)={vdd} v(xmacro.xcolumn6.xcell9.qb)=0 v(xmacro.xcolumn7.xcell9.q)={vdd}
++ v(xmacro.xcolumn7.xcell9.qb)=0 v(xmacro.xcolumn8.xcell9.q)={vdd} v(xmacro.xcolumn8.xcell9.qb)=0 v(xmacro.xcolumn9.xcell9.q)={vdd} v(xmacro.xcolumn9.xcell9.qb)=0 v(xmacro.xcolumn10.xcell9.q)={vdd}
++ v(xmacro.xcolumn10.xcell9.qb)=0 v(xmacro.xcolumn11.xcell9.q)={vdd} v(xmacro.xcolumn11.xcell9.qb)=0 v(xmacro.xcolumn12.xcell9.q)={vdd} v(xmacro.xcolumn12.xcell9.qb)=0 v(xmacro.xcolumn13.xcell9.q)={vdd}
++ v(xmacro.xcolumn13.xcell9.qb)=0 v(xmacro.xcolumn14.xcell9.q)={vdd} v(xmacro.xcolumn14.xcell9.qb)=0 v(xmacro.xcolumn15.xcell9.q)={vdd} v(xmacro.xcolumn15.xcell9.qb)=0 v(xmacro.xcolumn0.xcell10.q)=0
++ v(xmacro.xcolumn0.xcell10.qb)={vdd} v(xmacro.xcolumn1.xcell10.q)={vdd} v(xmacro.xcolumn1.xcell10.qb)=0 v(xmacro.xcolumn2.xcell10.q)=0 v(xmacro.xcolumn2.xcell10.qb)={vdd} v(xmacro.xcolumn3.xcell10.q)=0
++ v(xmacro.xcolumn3.xcell10.qb)={vdd} v(xmacro.xcolumn4.xcell10.q)=0 v(xmacro.xcolumn4.xcell10.qb)={vdd} v(xmacro.xcolumn5.xcell10.q)={vdd} v(xmacro.xcolumn5.xcell10.qb)=0 v(xmacro.xcolumn6.xcell10.q)={vdd}
++ v(xmacro.xcolumn6.xcell10.qb)=0 v(xmacro.xcolumn7.xcell10.q)={vdd} v(xmacro.xcolumn7.xcell10.qb)=0 v(xmacro.xcolumn8.xcell10.q)={vdd} v(xmacro.xcolumn8.xcell10.qb)=0 v(xmacro.xcolumn9.xcell10.q)={vdd}
++ v(xmacro.xcolumn9.xcell10.qb)=0 v(xmacro.xcolumn10.xcell10.q)=0 v(xmacro.xcolumn10.xcell10.qb)={vdd} v(xmacro.xcolumn11.xcell10.q)={vdd} v(xmacro.xcolumn11.xcell10.qb)=0 v(xmacro.xcolumn12.xcell10.q)=0
++ v(xmacro.xcolumn12.xcell10.qb)={vdd} v(xmacro.xcolumn13.xcell10.q)={vdd} v(xmacro.xcolumn13.xcell10.qb)=0 v(xmacro.xcolumn14.xcell10.q)=0 v(xmacro.xcolumn14.xcell10.qb)={vdd} v(xmacro.xcolumn15.xcell10.q)={vdd}
++ v(xmacro.xcolumn15.xcell10.qb)=0 v(xmacro.xcolumn0.xcell11.q)=0 v(xmacro.xcolumn0.xcell11.qb)={vdd} v(xmacro.xcolumn1.xcell11.q)=0 v(xmacro.xcolumn1.xcell11.qb)={vdd} v(xmacro.xcolumn2.xcell11.q)=0
++ v(xmacro.xcolumn2.xcell11.qb)={vdd} v(xmacro.xcolumn3.xcell11.q)=0 v(xmacro.xcolumn3.xcell11.qb)={vdd} v(xmacro.xcolumn4.xcell11.q)=0 v(xmacro.xcolumn4.xcell11.qb)={vdd} v(xmacro.xcolumn5.xcell11.q)=0
++ v(xmacro.xcolumn5.xcell11.qb)={vdd} v(xmacro.xcolumn6.xcell11.q)={vdd} v(xmacro.xcolumn6.xcell11.qb)=0 v(xmacro.xcolumn7.xcell11.q)=0 v(xmacro.xcolumn7.xcell11.qb)={vdd} v(xmacro.xcolumn8.xcell11.q)=0
++ v(xmacro.xcolumn8.xcell11.qb)={vdd} v(xmacro.xcolumn9.xcell11.q)=0 v(xmacro.xcolumn9.xcell11.qb)={vdd} v(xmacro.xcolumn10.xcell11.q)={vdd} v(xmacro.xcolumn10.xcell11.qb)=0 v(xmacro.xcolumn11.xcell11.q)={vdd}
++ v(xmacro.xcolumn11.xcell11.qb)=0 v(xmacro.xcolumn12.xcell11.q)=0 v(xmacro.xcolumn12.xcell11.qb)={vdd} v(xmacro.xcolumn13.xcell11.q)={vdd} v(xmacro.xcolumn13.xcell11.qb)=0 v(xmacro.xcolumn14.xcell11.q)=0
++ v(xmacro.xcolumn14.xcell11.qb)={vdd} v(xmacro.xcolumn15.xcell11.q)={vdd} v(xmacro.xcolumn15.xcell11.qb)=0 v(xmacro.xcolumn0.xcell12.q)={vdd} v(xmacro.xcolumn0.xcell12.qb)=0 v(xmacro.xcolumn1.xcell12.q)=0
++ v(xmacro.xcolumn1.xcell12.qb)={vdd} v(xmacro.xcolumn2.xcell12.q)={vdd} v(xmacro.xcolumn2.xcell12.qb)=0 v(xmacro.xcolumn3.xcell12.q)={vdd} v(xmacro.xcolumn3.xcell12.qb)=0 v(xmacro.xcolumn4.xcell12.q)={vdd}
++ v(xmacro.xcolumn4.xcell12.qb)=0 v(xmacro.xcolumn5.xcell12.q)=0 v(xmacro.xcolumn5.xcell12.qb)={vdd} v(xmacro.xcolumn6.xcell12.q)=0 v(xmacro.xcolumn6.xcell12.qb)={vdd} v(xmacro.xcolumn7.xcell12.q)={vdd}
++ v(xmacro.xcolumn7.xcell12.qb)=0 v(xmacro.xcolumn8.xcell12.q)={vdd} v(xmacro.xcolumn8.xcell12.qb)=0 v(xmacro.xcolumn9.xcell12.q)={vdd} v(xmacro.xcolumn9.xcell12.qb)=0 v(xmacro.xcolumn10.xcell12.q)={vdd}
++ v(xmacro.xcolumn10.xcell12.qb)=0 v(xmacro.xcolumn11.xcell12.q)={vdd} v(xmacro.xcolumn11.xcell12.qb)=0 v(xmacro.xcolumn12.xcell12.q)={vdd} v(xmacro.xcolumn12.xcell12.qb)=0 v(xmacro.xcolumn13.xcell12.q)=0
++ v(xmacro.xcolumn13.xcell12.qb)={vdd} v(xmacro.xcolumn14.xcell12.q)=0 v(xmacro.xcolumn14.xcell12.qb)={vdd} v(xmacro.xcolumn15.xcell12.q)=0 v(xmacro.xcolumn15.xcell12.qb)={vdd} v(xmacro.xcolumn0.xcell13.q)=0
++ v(xmacro.xcolumn0.xcell13.qb)={vdd} v(xmacro.xcolumn1.xcell13.q)={vdd} v(xmacro.xcolumn1.xcell13.qb)=0 v(xmacro.xcolumn2.xcell13.q)=0 v(xmacro.xcolumn2.xcell13.qb)={vdd} v(xmacro.xcolumn3.xcell13.q)=0
++ v(xmacro.xcolumn3.xcell13.qb)={vdd} v(xmacro.xcolumn4.xcell13.q)={vdd} v(xmacro.xcolumn4.xcell13.qb)=0 v(xmacro.xcolumn5.xcell13.q)={vdd} v(xmacro.xcolumn5.xcell13.qb)=0 v(xmacro.xcolumn6.xcell13.q)={vdd}
++ v(xmacro.xcolumn6.xcell13.qb)=0 v(xmacro.xcolumn7.xcell13.q)={vdd} v(xmacro.xcolumn7.xcell13.qb)=0 v(xmacro.xcolumn8.xcell13.q)=0 v(xmacro.xcolumn8.xcell13.qb)={vdd} v(xmacro.xcolumn9.xcell13.q)={vdd}
++ v(xmacro.xcolumn9.xcell13.qb)=0 v(xmacro.xcolumn10.xcell13.q)=0 v(xmacro.xcolumn10.xcell13.qb)={vdd} v(xmacro.xcolumn11.xcell13.q)=0 v(xmacro.xcolumn11.xcell13.qb)={vdd} v(xmacro.xcolumn12.xcell13.q)={vdd}
++ v(xmacro.xcolumn12.xcell13.qb)=0 v(xmacro.xcolumn13.xcell13.q)=0 v(xmacro.xcolumn13.xcell13.qb)={vdd} v(xmacro.xcolumn14.xcell13.q)={vdd} v(xmacro.xcolumn14.xcell13.qb)=0 v(xmacro.xcolumn15.xcell13.q)=0
++ v(xmacro.xcolumn15.xcell13.qb)={vdd} v(xmacro.xcolumn0.xcell14.q)=0 v(xmacro.xcolumn0.xcell14.qb)={vdd} v(xmacro.xcolumn1.xcell14.q)={vdd} v(xmacro.xcolumn1.xcell14.qb)=0 v(xmacro.xcolumn2.xcell14.q)=0
++ v(xmacro.xcolumn2.xcell14.qb)={vdd} v(xmacro.xcolumn3.xcell14.q)={vdd} v(xmacro.xcolumn3.xcell14.qb)=0 v(xmacro.xcolumn4.xcell14.q)={vdd} v(xmacro.xcolumn4.xcell14.qb)=0 v(xmacro.xcolumn5.xcell14.q)={vdd}
++ v(xmacro.xcolumn5.xcell14.qb)=0 v(xmacro.xcolumn6.xcell14.q)={vdd} v(xmacro.xcolumn6.xcell14.qb)=0 v(xmacro.xcolumn7.xcell14.q)=0 v(xmacro.xcolumn7.xcell14.qb)={vdd} v(xmacro.xcolumn8.xcell14.q)={vdd}
++ v(xmacro.xcolumn8.xcell14.qb)=0 v(xmacro.xcolumn9.xcell14.q)=0 v(xmacro.xcolumn9.xcell14.qb)={vdd} v(xmacro.xcolumn10.xcell14.q)={vdd} v(xmacro.xcolumn10.xcell14.qb)=0 v(xmacro.xcolumn11.xcell14.q)=0
++ v(xmacro.xcolumn11.xcell14.qb)={vdd} v(xmacro.xcolumn12.xcell14.q)={vdd} v(xmacro.xcolumn12.xcell14.qb)=0 v(xmacro.xcolumn13.xcell14.q)={vdd} v(xmacro.xcolumn13.xcell14.qb)=0 v(xmacro.xcolumn14.xcell14.q)=0
++ v(xmacro.xcolumn14.xcell14.qb)={vdd} v(xmacro.xcolumn15.xcell14.q)={vdd} v(xmacro.xcolumn15.xcell14.qb)=0 v(xmacro.xcolumn0.xcell15.q)=0 v(xmacro.xcolumn0.xcell15.qb)={vdd} v(xmacro.xcolumn1.xcell15.q)=0
++ v(xmacro.xcolumn1.xcell15.qb)={vdd} v(xmacro.xcolumn2.xcell15.q)=0 v(xmacro.xcolumn2.xcell15.qb)={vdd} v(xmacro.xcolumn3.xcell15.q)={vdd} v(xmacro.xcolumn3.xcell15.qb)=0 v(xmacro.xcolumn4.xcell15.q)={vdd}
++ v(xmacro.xcolumn4.xcell15.qb)=0 v(xmacro.xcolumn5.xcell15.q)=0 v(xmacro.xcolumn5.xcell15.qb)={vdd} v(xmacro.xcolumn6.xcell15.q)={vdd} v(xmacro.xcolumn6.xcell15.qb)=0 v(xmacro.xcolumn7.xcell15.q)={vdd}
++ v(xmacro.xcolumn7.xcell15.qb)=0 v(xmacro.xcolumn8.xcell15.q)={vdd} v(xmacro.xcolumn8.xcell15.qb)=0 v(xmacro.xcolumn9.xcell15.q)=0 v(xmacro.xcolumn9.xcell15.qb)={vdd} v(xmacro.xcolumn10.xcell15.q)={vdd}
++ v(xmacro.xcolumn10.xcell15.qb)=0 v(xmacro.xcolumn11.xcell15.q)={vdd} v(xmacro.xcolumn11.xcell15.qb)=0 v(xmacro.xcolumn12.xcell15.q)={vdd} v(xmacro.xcolumn12.xcell15.qb)=0 v(xmacro.xcolumn13.xcell15.q)={vdd}
++ v(xmacro.xcolumn13.xcell15.qb)=0 v(xmacro.xcolumn14.xcell15.q)=0 v(xmacro.xcolumn14.xcell15.qb)={vdd} v(xmacro.xcolumn15.xcell15.q)={vdd} v(xmacro.xcolumn15.xcell15.qb)=0
 
 .control
 tran 50p 82n
@@ -453,6 +543,10 @@ let vddp_min = vddp_min * (vddp_min le vddp_low6) + vddp_low6 * (vddp_min gt vdd
 meas tran vddp_low7 min v(xmacro.vddp) from=72n to=77n
 let vddp_min = vddp_min * (vddp_min le vddp_low7) + vddp_low7 * (vddp_min gt vddp_low7)
 let vddp_droop_pct = 100 * (1 - vddp_min / v(vsup)[0])
-print bits_correct access_ns vddp_droop_pct
+
+* supply power over every cycle
+meas tran supply_current avg i(vsupply) from=2n to=82n
+let power_uw = -1e6 * supply_current * v(vsup)[0]
+print bits_correct access_ns vddp_droop_pct power_uw
 .endc
 .end

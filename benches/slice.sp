@@ -39,10 +39,26 @@ xslice clk cen wen a0 a1 a2 a3 dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz d15 
 xcapture qff 0 q15 vdd vdd vss sg13g2_dfrbpq_1
 cwire_q q15 vss 10f
 
-* preset: awake, idle, cell and Q at 1
+* preset: awake, idle, cell 13 and Q at 1, every other cell and the dummy row loaded
 .ic v(xslice.xheader.slp)=0 v(xslice.xheader.pdci)=0 v(xslice.xctrl.acti)=0 v(xslice.wlen)=0
 + v(xslice.xtiming.fired)=0
-+ v(xslice.xcolumn15.xcell13.q)={vdd} v(xslice.xcolumn15.xcell13.qb)=0 v(xslice.xcolumn15.xlatch.store)={vdd} v(xslice.xcolumn15.xlatch.storeb)=0
++ v(xslice.xcolumn15.xlatch.store)={vdd} v(xslice.xcolumn15.xlatch.storeb)=0
++ v(xslice.xcolumn15.xcell0.q)=0 v(xslice.xcolumn15.xcell0.qb)={vdd} v(xslice.xcolumn15.xcell1.q)={vdd} v(xslice.xcolumn15.xcell1.qb)=0
++ v(xslice.xcolumn15.xcell2.q)=0 v(xslice.xcolumn15.xcell2.qb)={vdd} v(xslice.xcolumn15.xcell3.q)={vdd} v(xslice.xcolumn15.xcell3.qb)=0
++ v(xslice.xcolumn15.xcell4.q)=0 v(xslice.xcolumn15.xcell4.qb)={vdd} v(xslice.xcolumn15.xcell5.q)={vdd} v(xslice.xcolumn15.xcell5.qb)=0
++ v(xslice.xcolumn15.xcell6.q)=0 v(xslice.xcolumn15.xcell6.qb)={vdd} v(xslice.xcolumn15.xcell7.q)={vdd} v(xslice.xcolumn15.xcell7.qb)=0
++ v(xslice.xcolumn15.xcell8.q)=0 v(xslice.xcolumn15.xcell8.qb)={vdd} v(xslice.xcolumn15.xcell9.q)={vdd} v(xslice.xcolumn15.xcell9.qb)=0
++ v(xslice.xcolumn15.xcell10.q)=0 v(xslice.xcolumn15.xcell10.qb)={vdd} v(xslice.xcolumn15.xcell11.q)={vdd} v(xslice.xcolumn15.xcell11.qb)=0
++ v(xslice.xcolumn15.xcell12.q)=0 v(xslice.xcolumn15.xcell12.qb)={vdd} v(xslice.xcolumn15.xcell13.q)={vdd} v(xslice.xcolumn15.xcell13.qb)=0
++ v(xslice.xcolumn15.xcell14.q)=0 v(xslice.xcolumn15.xcell14.qb)={vdd} v(xslice.xcolumn15.xcell15.q)={vdd} v(xslice.xcolumn15.xcell15.qb)=0
++ v(xslice.xdummy_c0.q)=0 v(xslice.xdummy_c0.qb)={vdd} v(xslice.xdummy_c1.q)=0 v(xslice.xdummy_c1.qb)={vdd}
++ v(xslice.xdummy_c2.q)=0 v(xslice.xdummy_c2.qb)={vdd} v(xslice.xdummy_c3.q)=0 v(xslice.xdummy_c3.qb)={vdd}
++ v(xslice.xdummy_c4.q)=0 v(xslice.xdummy_c4.qb)={vdd} v(xslice.xdummy_c5.q)=0 v(xslice.xdummy_c5.qb)={vdd}
++ v(xslice.xdummy_c6.q)=0 v(xslice.xdummy_c6.qb)={vdd} v(xslice.xdummy_c7.q)=0 v(xslice.xdummy_c7.qb)={vdd}
++ v(xslice.xdummy_c8.q)=0 v(xslice.xdummy_c8.qb)={vdd} v(xslice.xdummy_c9.q)=0 v(xslice.xdummy_c9.qb)={vdd}
++ v(xslice.xdummy_c10.q)=0 v(xslice.xdummy_c10.qb)={vdd} v(xslice.xdummy_c11.q)=0 v(xslice.xdummy_c11.qb)={vdd}
++ v(xslice.xdummy_c12.q)=0 v(xslice.xdummy_c12.qb)={vdd} v(xslice.xdummy_c13.q)=0 v(xslice.xdummy_c13.qb)={vdd}
++ v(xslice.xdummy_c14.q)=0 v(xslice.xdummy_c14.qb)={vdd} v(xslice.xdummy_c15.q)=0 v(xslice.xdummy_c15.qb)={vdd}
 
 .control
 tran 50p 38n

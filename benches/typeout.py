@@ -99,8 +99,16 @@ def cell_nodes(word, bit):
 
 
 
-def array_preset(contents):
+def dummy_preset():
+    # the dummy row's cells, which would otherwise start balanced and draw crowbar current
     nodes = []
+    for column in range(BITS):
+        nodes += [f"v(xmacro.xdummy_c{column}.q)=0", f"v(xmacro.xdummy_c{column}.qb)={{vdd}}"]
+    return nodes
+
+
+def array_preset(contents):
+    nodes = dummy_preset()
     for word in range(WORDS):
         for bit in range(BITS):
             q, qb = cell_nodes(word, bit)
@@ -184,7 +192,8 @@ def pattern_deck(title, notes, operations, initial_q, power, access):
              "* Typed out by benches/typeout.py, do not edit.", "",
              ".include spice/sram_column.spice", ".include spice/sram16x16.spice", ""]
     lines += macro_lines() + ["", "* inputs through 100 ohm, changed at the falling clock edge"]
-    lines += waves.sources() + ["", "* preset: awake and idle"] + ic_lines(awake_preset(initial_q))
+    lines += waves.sources() + ["", "* preset: awake and idle, array loaded"]
+    lines += ic_lines(awake_preset(initial_q) + array_preset(PRESET))
     lines += ["", ".control", f"tran 50p {stop:g}n", "let vhalf = 0.5 * v(vsup)[0]", "",
               "* bits read back, sampled 1 ns before the next edge", "let bits_correct = 0"]
     for index, edge, word in reads:
@@ -216,7 +225,7 @@ def macro_deck():
                   ("W", 0, inverse), ("W", 15, data), ("R", 15, None), ("R", 0, None)]
     return pattern_deck("whole macro: 8-cycle pattern on words 0 and 15",
                         ["Every read moves every Q bit, so access is the last bit of each read."],
-                        operations, inverse, power=False, access=True)
+                        operations, inverse, power=True, access=True)
 
 
 def macro_tt_deck():

@@ -26,7 +26,10 @@ cwire_blb BLB VSS 8.4f
 * periphery, on VDDP
 xpre BL BLB PRE_N VDDP VSS sram_precharge
 xwrite BL BLB DL WE VDDP VSS sram_write_driver
-xsense BL BLB SAE SO SOB VDDP VSS sram_sense_amp
+
+* sense amplifier on VDD: its tail boost draws about 0.75 mA for 0.2 ns in each of
+* 16 columns at once, which pulled VDDP down by 26% through the header
+xsense BL BLB SAE SO SOB VDD VSS sram_sense_amp
 
 * output latch, on VDD so that Q holds through power-down
 xlatch SO SOB LE Q VDD VSS sram_out_latch

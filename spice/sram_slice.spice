@@ -11,23 +11,25 @@ xctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 
 xdecoder AL0 AL1 AL2 AL3 WLEN WLON PDC WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS sram_decoder
 
 * sense timing and its dummy row
+* The dummy cells hold Q low with BL at VSS and BLB at VDDP, so the dummy row
+* presents the word-line load of a real row and draws no read current.
 xtiming WLEN WEL PDC DWL_c15 DWL WLON SAE LE PREON VDDP VSS sram_se_timing
-xdummy_c0 VDDP VDDP DWL_c0 VDD VSS sram_bitcell
-xdummy_c1 VDDP VDDP DWL_c1 VDD VSS sram_bitcell
-xdummy_c2 VDDP VDDP DWL_c2 VDD VSS sram_bitcell
-xdummy_c3 VDDP VDDP DWL_c3 VDD VSS sram_bitcell
-xdummy_c4 VDDP VDDP DWL_c4 VDD VSS sram_bitcell
-xdummy_c5 VDDP VDDP DWL_c5 VDD VSS sram_bitcell
-xdummy_c6 VDDP VDDP DWL_c6 VDD VSS sram_bitcell
-xdummy_c7 VDDP VDDP DWL_c7 VDD VSS sram_bitcell
-xdummy_c8 VDDP VDDP DWL_c8 VDD VSS sram_bitcell
-xdummy_c9 VDDP VDDP DWL_c9 VDD VSS sram_bitcell
-xdummy_c10 VDDP VDDP DWL_c10 VDD VSS sram_bitcell
-xdummy_c11 VDDP VDDP DWL_c11 VDD VSS sram_bitcell
-xdummy_c12 VDDP VDDP DWL_c12 VDD VSS sram_bitcell
-xdummy_c13 VDDP VDDP DWL_c13 VDD VSS sram_bitcell
-xdummy_c14 VDDP VDDP DWL_c14 VDD VSS sram_bitcell
-xdummy_c15 VDDP VDDP DWL_c15 VDD VSS sram_bitcell
+xdummy_c0 VSS VDDP DWL_c0 VDD VSS sram_bitcell
+xdummy_c1 VSS VDDP DWL_c1 VDD VSS sram_bitcell
+xdummy_c2 VSS VDDP DWL_c2 VDD VSS sram_bitcell
+xdummy_c3 VSS VDDP DWL_c3 VDD VSS sram_bitcell
+xdummy_c4 VSS VDDP DWL_c4 VDD VSS sram_bitcell
+xdummy_c5 VSS VDDP DWL_c5 VDD VSS sram_bitcell
+xdummy_c6 VSS VDDP DWL_c6 VDD VSS sram_bitcell
+xdummy_c7 VSS VDDP DWL_c7 VDD VSS sram_bitcell
+xdummy_c8 VSS VDDP DWL_c8 VDD VSS sram_bitcell
+xdummy_c9 VSS VDDP DWL_c9 VDD VSS sram_bitcell
+xdummy_c10 VSS VDDP DWL_c10 VDD VSS sram_bitcell
+xdummy_c11 VSS VDDP DWL_c11 VDD VSS sram_bitcell
+xdummy_c12 VSS VDDP DWL_c12 VDD VSS sram_bitcell
+xdummy_c13 VSS VDDP DWL_c13 VDD VSS sram_bitcell
+xdummy_c14 VSS VDDP DWL_c14 VDD VSS sram_bitcell
+xdummy_c15 VSS VDDP DWL_c15 VDD VSS sram_bitcell
 
 * word-line wire estimate and far loads
 rw_WL0_c0 WL0 WL0_c0 1.5

@@ -63,9 +63,11 @@ def typeout(name, real_columns):
               "xdecoder " + " ".join(names("AL", ADDRESS_BITS)) + " WLEN WLON PDC "
               + " ".join(word_lines) + " VDDP VSS sram_decoder", ""]
     lines += ["* sense timing and its dummy row",
+              "* The dummy cells hold Q low with BL at VSS and BLB at VDDP, so the dummy row",
+              "* presents the word-line load of a real row and draws no read current.",
               f"xtiming WLEN WEL PDC DWL_c{COLUMNS - 1} DWL WLON SAE LE PREON VDDP VSS sram_se_timing"]
     for column in range(COLUMNS):
-        lines.append(f"xdummy_c{column} VDDP VDDP DWL_c{column} VDD VSS sram_bitcell")
+        lines.append(f"xdummy_c{column} VSS VDDP DWL_c{column} VDD VSS sram_bitcell")
     lines.append("")
 
     lines.append("* word-line wire estimate and far loads")

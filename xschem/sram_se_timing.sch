@@ -16,11 +16,10 @@ C {iopin.sym} -200 -20 0 0 {name=p8 lab=LE}
 C {iopin.sym} -200 20 0 0 {name=p9 lab=PREON}
 C {iopin.sym} -200 60 0 0 {name=p10 lab=VDDP}
 C {iopin.sym} -200 100 0 0 {name=p11 lab=VSS}
-C {sg13g2_stdcells/sg13g2_nand4_1.sym} 0 0 0 0 {name=xDPB VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -60 -60 0 1 {name=l_DPB_A lab=WLON}
-C {lab_pin.sym} -60 -20 0 1 {name=l_DPB_B lab=WLEN}
-C {lab_pin.sym} -60 20 0 1 {name=l_DPB_C lab=VDDP}
-C {lab_pin.sym} -60 60 0 1 {name=l_DPB_D lab=VDDP}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 0 0 0 0 {name=xDPB VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -60 -40 0 1 {name=l_DPB_A lab=WLON}
+C {lab_pin.sym} -60 0 0 1 {name=l_DPB_B lab=WLEN}
+C {lab_pin.sym} -60 40 0 1 {name=l_DPB_C lab=VDDP}
 C {lab_pin.sym} 60 0 0 0 {name=l_DPB_Y lab=DPB}
 T {decode copy, the same gates and loads as one real row} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 320 0 0 0 {name=xDF1 VDD=VDDP VSS=VSS prefix=sg13g2_}
@@ -60,7 +59,7 @@ C {lab_pin.sym} 660 210 0 0 {name=l_DM2N_D lab=DWL}
 C {lab_pin.sym} 620 240 0 1 {name=l_DM2N_G lab=DWLB}
 C {lab_pin.sym} 660 270 0 0 {name=l_DM2N_S lab=VSS}
 C {lab_pin.sym} 660 240 0 0 {name=l_DM2N_B lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 960 240 0 0 {name=xRF1 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 960 240 0 0 {name=xRF1 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 920 240 0 1 {name=l_RF1_A lab=DWLF}
 C {lab_pin.sym} 1000 240 0 0 {name=l_RF1_Y lab=DFN}
 T {far-end receiver} 920 290 0 0 0.2 0.2 {}
@@ -84,58 +83,65 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 320 480 0 0 {name=xFL2 VDD=VDDP VSS=VSS p
 C {lab_pin.sym} 260 460 0 1 {name=l_FL2_A lab=RSTN}
 C {lab_pin.sym} 260 500 0 1 {name=l_FL2_B lab=FIRED}
 C {lab_pin.sym} 380 480 0 0 {name=l_FL2_Y lab=FIREDB}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 640 480 0 0 {name=xWD1 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 600 480 0 1 {name=l_WD1_A lab=FIRED}
-C {lab_pin.sym} 680 480 0 0 {name=l_WD1_X lab=WD1}
-T {write tap, keeps the word line up for at least twice the slowest flip} 600 530 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 960 480 0 0 {name=xWD2 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 920 480 0 1 {name=l_WD2_A lab=WD1}
-C {lab_pin.sym} 1000 480 0 0 {name=l_WD2_X lab=WD2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1280 480 0 0 {name=xWD3 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1240 480 0 1 {name=l_WD3_A lab=WD2}
-C {lab_pin.sym} 1320 480 0 0 {name=l_WD3_X lab=DW}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 1600 480 0 0 {name=xSS VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1540 440 0 1 {name=l_SS_A lab=WEL}
-C {lab_pin.sym} 1540 480 0 1 {name=l_SS_B lab=FIRED}
-C {lab_pin.sym} 1540 520 0 1 {name=l_SS_C lab=DFN}
-C {lab_pin.sym} 1660 480 0 0 {name=l_SS_Y lab=SAEN}
-T {sense enable, from the dummy row's fall in a read until PREON clears FIRED} 1560 530 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 0 720 0 0 {name=xSAB VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 720 0 1 {name=l_SAB_A lab=SAEN}
-C {lab_pin.sym} 40 720 0 0 {name=l_SAB_Y lab=SAE}
-T {SAE driver, 16 amplifiers and 40 um of wire} -40 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 320 720 0 0 {name=xT11 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 280 720 0 1 {name=l_T11_A lab=SAE}
-C {lab_pin.sym} 360 720 0 0 {name=l_T11_X lab=T11}
-T {resolve delay, SAE to LE, covers the slowest mismatch sample of the amplifier} 280 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 640 720 0 0 {name=xT12 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 600 720 0 1 {name=l_T12_A lab=T11}
-C {lab_pin.sym} 680 720 0 0 {name=l_T12_X lab=LEON}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 960 720 0 0 {name=xT21 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 920 720 0 1 {name=l_T21_A lab=LEON}
-C {lab_pin.sym} 1000 720 0 0 {name=l_T21_X lab=T21}
-T {LE width, longer than the latch's slower reset at ss_cold} 920 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1280 720 0 0 {name=xT22 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1240 720 0 1 {name=l_T22_A lab=T21}
-C {lab_pin.sym} 1320 720 0 0 {name=l_T22_X lab=LEOFF}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1600 720 0 0 {name=xLEG VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1540 700 0 1 {name=l_LEG_A lab=LEOFF}
-C {lab_pin.sym} 1540 740 0 1 {name=l_LEG_B_N lab=LEON}
-C {lab_pin.sym} 1660 720 0 0 {name=l_LEG_Y lab=LEI}
-T {LE pulse and driver, 16 latches and 40 um of wire} 1560 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_8.sym} 0 960 0 0 {name=xLEB VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 960 0 1 {name=l_LEB_A lab=LEI}
-C {lab_pin.sym} 40 960 0 0 {name=l_LEB_X lab=LE}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 320 960 0 0 {name=xPRR VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 280 960 0 1 {name=l_PRR_A lab=LEOFF}
-C {lab_pin.sym} 360 960 0 0 {name=l_PRR_Y lab=PRRN}
-T {precharge return: after LE in a read, after the row has fallen in a write} 280 1010 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 640 960 0 0 {name=xPRW VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 580 920 0 1 {name=l_PRW_A_N lab=WEL}
-C {lab_pin.sym} 580 960 0 1 {name=l_PRW_B lab=DW}
-C {lab_pin.sym} 580 1000 0 1 {name=l_PRW_C lab=DFN}
-C {lab_pin.sym} 700 960 0 0 {name=l_PRW_Y lab=PRWN}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 960 960 0 0 {name=xPRO VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 900 940 0 1 {name=l_PRO_A lab=PRRN}
-C {lab_pin.sym} 900 980 0 1 {name=l_PRO_B lab=PRWN}
-C {lab_pin.sym} 1020 960 0 0 {name=l_PRO_Y lab=PREON}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 640 480 0 0 {name=xWD0 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 580 460 0 1 {name=l_WD0_A lab=WEL}
+C {lab_pin.sym} 580 500 0 1 {name=l_WD0_B_N lab=FIRED}
+C {lab_pin.sym} 700 480 0 0 {name=l_WD0_Y lab=FIREDW}
+T {write tap, keeps the word line up for at least twice the slowest flip Its input is gated to writes so that the delay cells stay quiet in a read.} 600 530 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 960 480 0 0 {name=xWD1 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 920 480 0 1 {name=l_WD1_A lab=FIREDW}
+C {lab_pin.sym} 1000 480 0 0 {name=l_WD1_X lab=WD1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1280 480 0 0 {name=xWD2 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1240 480 0 1 {name=l_WD2_A lab=WD1}
+C {lab_pin.sym} 1320 480 0 0 {name=l_WD2_X lab=WD2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 480 0 0 {name=xWD3 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1560 480 0 1 {name=l_WD3_A lab=WD2}
+C {lab_pin.sym} 1640 480 0 0 {name=l_WD3_X lab=DW}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 720 0 0 {name=xSAR VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -60 700 0 1 {name=l_SAR_A lab=FIRED}
+C {lab_pin.sym} -60 740 0 1 {name=l_SAR_B lab=WEL}
+C {lab_pin.sym} 60 720 0 0 {name=l_SAR_X lab=ARMED}
+T {sense enable, from the dummy row's fall in a read until PREON clears FIRED} -40 770 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 320 720 0 0 {name=xSS VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 260 700 0 1 {name=l_SS_A lab=ARMED}
+C {lab_pin.sym} 260 740 0 1 {name=l_SS_B lab=DFN}
+C {lab_pin.sym} 380 720 0 0 {name=l_SS_Y lab=SAEN}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 640 720 0 0 {name=xSAB VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 600 720 0 1 {name=l_SAB_A lab=SAEN}
+C {lab_pin.sym} 680 720 0 0 {name=l_SAB_Y lab=SAE}
+T {SAE driver, 16 amplifiers and 40 um of wire} 600 770 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 960 720 0 0 {name=xT11 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 920 720 0 1 {name=l_T11_A lab=SAE}
+C {lab_pin.sym} 1000 720 0 0 {name=l_T11_X lab=T11}
+T {resolve delay, SAE to LE, covers the slowest mismatch sample of the amplifier} 920 770 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1280 720 0 0 {name=xT12 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1240 720 0 1 {name=l_T12_A lab=T11}
+C {lab_pin.sym} 1320 720 0 0 {name=l_T12_X lab=LEON}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 720 0 0 {name=xT21 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1560 720 0 1 {name=l_T21_A lab=LEON}
+C {lab_pin.sym} 1640 720 0 0 {name=l_T21_X lab=T21}
+T {LE width, longer than the latch's slower reset at ss_cold} 1560 770 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 0 960 0 0 {name=xT22 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 960 0 1 {name=l_T22_A lab=T21}
+C {lab_pin.sym} 40 960 0 0 {name=l_T22_X lab=LEOFF}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 320 960 0 0 {name=xLEG VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 260 940 0 1 {name=l_LEG_A lab=LEOFF}
+C {lab_pin.sym} 260 980 0 1 {name=l_LEG_B_N lab=LEON}
+C {lab_pin.sym} 380 960 0 0 {name=l_LEG_Y lab=LEI}
+T {LE pulse and driver, 16 latches and 40 um of wire} 280 1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 640 960 0 0 {name=xLEB VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 600 960 0 1 {name=l_LEB_A lab=LEI}
+C {lab_pin.sym} 680 960 0 0 {name=l_LEB_X lab=LE}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 960 960 0 0 {name=xPRR VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 920 960 0 1 {name=l_PRR_A lab=LEOFF}
+C {lab_pin.sym} 1000 960 0 0 {name=l_PRR_Y lab=PRRN}
+T {precharge return: after LE in a read, after the row has fallen in a write} 920 1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 1280 960 0 0 {name=xPRW VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1220 920 0 1 {name=l_PRW_A_N lab=WEL}
+C {lab_pin.sym} 1220 960 0 1 {name=l_PRW_B lab=DW}
+C {lab_pin.sym} 1220 1000 0 1 {name=l_PRW_C lab=DFN}
+C {lab_pin.sym} 1340 960 0 0 {name=l_PRW_Y lab=PRWN}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 960 0 0 {name=xPRO VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1540 940 0 1 {name=l_PRO_A lab=PRRN}
+C {lab_pin.sym} 1540 980 0 1 {name=l_PRO_B lab=PRWN}
+C {lab_pin.sym} 1660 960 0 0 {name=l_PRO_Y lab=PREON}

@@ -1,9 +1,13 @@
 * sram_ctrl
 .subckt sram_ctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLON PREON PDC AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WEL WLEN PRE_N WE ACT VDDP VSS
 
-* clock buffer, 22 latch gates and the pulse generator
+* clock buffer, six latch gates and the pulse generator
 XCB1 CLKN CLK VDDP VSS sg13g2_inv_2
-XCB2 CLKI CLKN VDDP VSS sg13g2_inv_4
+XCB2 CLKI CLKN VDDP VSS sg13g2_inv_2
+
+* write-data latch gate: the data latches close only at a write edge and stay open through a read
+* WEN must meet the same setup and hold as the other inputs, so the gate never glitches.
+XCBW CLKW CLKN WEN VDDP VSS sg13g2_nor2_2
 
 * input latches, open while CLK is low
 XLCE CENL CEN CLKI VDDP VDDP VSS sg13g2_dllrq_1
@@ -12,22 +16,22 @@ XLA0 AL0 A0 CLKI VDDP VDDP VSS sg13g2_dllrq_1
 XLA1 AL1 A1 CLKI VDDP VDDP VSS sg13g2_dllrq_1
 XLA2 AL2 A2 CLKI VDDP VDDP VSS sg13g2_dllrq_1
 XLA3 AL3 A3 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD0 DL0 D0 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD1 DL1 D1 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD2 DL2 D2 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD3 DL3 D3 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD4 DL4 D4 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD5 DL5 D5 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD6 DL6 D6 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD7 DL7 D7 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD8 DL8 D8 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD9 DL9 D9 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD10 DL10 D10 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD11 DL11 D11 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD12 DL12 D12 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD13 DL13 D13 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD14 DL14 D14 CLKI VDDP VDDP VSS sg13g2_dllrq_1
-XLD15 DL15 D15 CLKI VDDP VDDP VSS sg13g2_dllrq_1
+XLD0 DL0 D0 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD1 DL1 D1 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD2 DL2 D2 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD3 DL3 D3 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD4 DL4 D4 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD5 DL5 D5 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD6 DL6 D6 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD7 DL7 D7 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD8 DL8 D8 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD9 DL9 D9 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD10 DL10 D10 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD11 DL11 D11 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD12 DL12 D12 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD13 DL13 D13 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD14 DL14 D14 CLKW VDDP VDDP VSS sg13g2_dllrq_1
+XLD15 DL15 D15 CLKW VDDP VDDP VSS sg13g2_dllrq_1
 
 * pulse delay, sets the width of the clock pulse
 XPD1 CLKD CLKI VDDP VSS sg13g2_dlygate4sd3_1
@@ -49,13 +53,14 @@ XACT1 ACTI CLKPN ACTB VDDP VSS sg13g2_nand2_1
 XACT2 ACTB ACTRN ACTI VDDP VSS sg13g2_nand2_1
 
 * word-line enable latch, cleared while WLON is low
-XWL1 WLEN CLKPN WLENB VDDP VSS sg13g2_nand2_1
+* WLEN drives five predecode gates and the WE gate, so this side is double strength
+XWL1 WLEN CLKPN WLENB VDDP VSS sg13g2_nand2_2
 XWL2 WLENB WLENRN WLEN VDDP VSS sg13g2_nand2_1
 
 * drivers: PRE_N and WE run across 16 columns
 
-XBPR PRE_N ACTI VDDP VSS sg13g2_buf_8
+XBPR PRE_N ACTI VDDP VSS sg13g2_buf_4
 XBAC ACT ACTI VDDP VSS sg13g2_buf_1
-XWEG WEI WEL WLEN VDDP VSS sg13g2_nor2b_1
-XBWE WE WEI VDDP VSS sg13g2_buf_8
+XWEG WEI WEL WLEN VDDP VSS sg13g2_nor2b_2
+XBWE WE WEI VDDP VSS sg13g2_buf_4
 .ends

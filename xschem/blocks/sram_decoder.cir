@@ -13,11 +13,17 @@ XPA1 PA1 ALB1 AL0 VDDP VSS sg13g2_nand2_1
 XPA2 PA2 AL1 ALB0 VDDP VSS sg13g2_nand2_1
 XPA3 PA3 AL1 AL0 VDDP VSS sg13g2_nand2_1
 
-* high-pair predecode, timed by WLEN and ended by WLON
-XPB0 PB0 WLON WLEN ALB3 ALB2 VDDP VSS sg13g2_nand4_1
-XPB1 PB1 WLON WLEN ALB3 AL2 VDDP VSS sg13g2_nand4_1
-XPB2 PB2 WLON WLEN AL3 ALB2 VDDP VSS sg13g2_nand4_1
-XPB3 PB3 WLON WLEN AL3 AL2 VDDP VSS sg13g2_nand4_1
+* high-pair predecode, settles while the input latches are open
+XPH0 PH0 ALB3 ALB2 VDDP VSS sg13g2_and2_1
+XPH1 PH1 ALB3 AL2 VDDP VSS sg13g2_and2_1
+XPH2 PH2 AL3 ALB2 VDDP VSS sg13g2_and2_1
+XPH3 PH3 AL3 AL2 VDDP VSS sg13g2_and2_1
+
+* timed predecode: WLEN starts the row and WLON ends it
+XPB0 PB0 WLON WLEN PH0 VDDP VSS sg13g2_nand3_1
+XPB1 PB1 WLON WLEN PH1 VDDP VSS sg13g2_nand3_1
+XPB2 PB2 WLON WLEN PH2 VDDP VSS sg13g2_nand3_1
+XPB3 PB3 WLON WLEN PH3 VDDP VSS sg13g2_nand3_1
 
 * row 0
 * final decode, double strength for the rising edge into the driver

@@ -2,7 +2,7 @@
 .subckt sram_se_timing WLEN WEL PDC DWLF DWL WLON SAE LE PREON VDDP VSS
 
 * decode copy, the same gates and loads as one real row
-XDPB DPB WLON WLEN VDDP VDDP VDDP VSS sg13g2_nand4_1
+XDPB DPB WLON WLEN VDDP VDDP VSS sg13g2_nand3_1
 
 * predecode fan-out copy: the three other rows that share a real predecode output
 XDF1 DFO1 DPB VDDP VDDP VSS sg13g2_nor2_2
@@ -16,7 +16,7 @@ XDM2P DWL DWLB VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=2
 XDM2N DWL DWLB VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=2
 
 * far-end receiver
-XRF1 DFN DWLF VDDP VSS sg13g2_inv_1
+XRF1 DFN DWLF VDDP VSS sg13g2_inv_2
 
 * word lines off as soon as the dummy row arrives in a read, after the write tap in a write
 * The far end drives this gate directly, one stage earlier than the receiver's output.
@@ -30,12 +30,15 @@ XFL1 FIRED DFN FIREDB VDDP VSS sg13g2_nand2_1
 XFL2 FIREDB RSTN FIRED VDDP VSS sg13g2_nand2_1
 
 * write tap, keeps the word line up for at least twice the slowest flip
-XWD1 WD1 FIRED VDDP VSS sg13g2_dlygate4sd3_1
+* Its input is gated to writes so that the delay cells stay quiet in a read.
+XWD0 FIREDW WEL FIRED VDDP VSS sg13g2_nor2b_1
+XWD1 WD1 FIREDW VDDP VSS sg13g2_dlygate4sd3_1
 XWD2 WD2 WD1 VDDP VSS sg13g2_dlygate4sd3_1
 XWD3 DW WD2 VDDP VSS sg13g2_dlygate4sd3_1
 
 * sense enable, from the dummy row's fall in a read until PREON clears FIRED
-XSS SAEN WEL FIRED DFN VDDP VSS sg13g2_nand3_1
+XSAR ARMED FIRED WEL VDDP VSS sg13g2_and2_1
+XSS SAEN ARMED DFN VDDP VSS sg13g2_nand2_2
 
 * SAE driver, 16 amplifiers and 40 um of wire
 XSAB SAE SAEN VDDP VSS sg13g2_inv_8

@@ -1,0 +1,74 @@
+# sram16x16
+
+sram16x16 is a 256-bit synchronous static RAM macro for IHP SG13G2, organised as 16 words of 16 bits of 6T cells on sg13_lv devices. It reads with small-swing bit lines, sleeps behind a PMOS header with its data kept, and wakes within 10 ns. It runs on 1.08 V to 1.32 V from -40 C to 125 C. This first cut is transistor level throughout and simulated in ngspice. Its layout, timed model and March C- self-test are not built yet (see Open items).
+
+```
+              CLK CEN WEN A[3:0] D[15:0]                    PD
+                |    |   |    |      |                       |
+          +-----v----v---v----v------v------+   +------------v-------+
+          | sram_ctrl: input latches,       |<--| sram_header: PD    |
+          | clock pulse, ACT and WLEN       |PDC| capture after ACT, |
+          | latches, PRE_N and WE drivers   |-->| PMOS VDD -> VDDP   |
+          +---+---------+-------------+-----+ACT+--------------------+
+              |         |             |
+     AL[3:0] WLEN     WLON  PREON     DL[15:0] PRE_N WE
+              |         |     ^       |
+  +-----------v--+  +---v-----+------+ |  +----------------------------------+
+  | sram_decoder |  | sram_se_timing  | +-->  16 x sram_column                 |
+  | NAND predec, |  | decode copy,    |    |  16 x sram_bitcell (on VDD)       |
+  | NOR2 decode, |  | dummy row, FIRED|    |  sram_precharge, sram_write_driver|
+  | WL drivers,  |  | SAE, LE, PREON  |--->|  sram_sense_amp (on VDD)          |
+  | PDC clamps   |  +-----------------+    |  sram_out_latch (on VDD)          |
+  +------+-------+                         +----------------+-----------------+
+         +------------ WL[15:0] ------------------->       Q[15:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is installed on the build machine. It runs every bench at every corner and holds each figure to the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. While rows remain in `signoff/pending` it ends with `SIGNOFF OPEN`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists every block and runs the whole macro at the typical corner (`macro_tt`) |
+| `make test` | runs `signoff run signoff/sram16x16.toml`, every bench at every corner with 30 mismatch samples where the rows ask for them |
+| `make sa-dc` | sense amplifier operating point at the five corners |
+| `make check-typeout` | checks that every typed-out schematic, netlist and deck equals what its script writes |
+
+CI (`.ci/run`) netlists from source, runs `make check-typeout` and `make test`, and prints `signoff/pending`.
+
+## Interface
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. An access starts on the rising edge. Rated at 100 MHz. |
+| CEN | input | Chip enable, active low, latched at the rising edge. An edge with CEN high starts nothing. |
+| WEN | input | Write enable, active low, latched at the rising edge |
+| A[3:0] | input | Word address, latched at the rising edge |
+| D[15:0] | input | Write data, latched at the rising edge |
+| Q[15:0] | output | Read data. Q holds the last word read, through power-down too. |
+| PD | input | Power-down, active high, asynchronous. It takes effect once the access in progress has ended. |
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+
+The input latches are open while CLK is low, so every input must be stable from its setup time (1 ns) before the rising edge until CLK falls. The first access edge after PD falls may come tWAKE = 6 ns later, and CEN may fall its setup time before it.
+
+## Design
+
+The periphery runs on VDDP, which a 40 um PMOS header takes from VDD. The array, the output latches, the sense amplifiers and the header's own logic run on VDD. The design is in `xschem/`: each leaf block is an xschem schematic typed out by `xschem/typeout.py` from its device list in `xschem/blocks/`, where every device carries the reason for its size. The column (`spice/sram_column.spice`) is written by hand. The macro and the one-column slice are typed out by `spice/typeout.py`, with wire estimates on every word line and long control line.
+
+A read starts when the clock pulse sets the access latch (ACT, which releases precharge) and the word-line latch (WLEN). The selected row and a dummy row of 16 cells rise through the same decode gates. When the dummy row reaches the far end, WLON falls and ends both rows, so the bit lines develop only for the length of one self-timed pulse. The dummy row's fall then raises SAE. LE loads the output latch after a kit delay cell, SAE falls with LE, and PREON returns precharge after LE. A write drives the bit lines through a cross-coupled write driver from the edge and keeps the word line up for a longer tap of the same chain.
+
+PD is captured on VDD and acts once ACT is clear. PDC then blocks the clock pulse, resets every timing latch and clamps every word line. The header turns off and VDDP decays, while the cells and Q stay on VDD. When PD falls the header recharges VDDP, and PDC is released once a detector sees VDDP near VDD and CLK is low.
+
+See `doc/design_review.rst` for the review cases and their fixes, and `doc/design_notes.rst` for the failures met while designing.
+
+## Run times
+
+RUN_TIMES
+
+## Open items
+
+Everything that is not met or not built yet stands in `signoff/pending`, one row each, and CI prints it. The main parts still to come are the drawn and extracted column, the timed SystemVerilog model and the March C- controller.
