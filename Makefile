@@ -47,7 +47,7 @@ sa-dc: build/sram_sense_amp.spice
 	    grep -Eq "^$$figure = -?[0-9.]+" build/sa_dc/$$corner.log || \
 	      { echo "sa-dc: no $$figure at $$corner, see build/sa_dc/$$corner.log"; exit 1; }; \
 	  done; \
-	  grep -E '^(vds_margin|vds_margin_vdss|gain|vmirror|vcs|cin) = ' build/sa_dc/$$corner.log; \
+	  grep -E '^(vds_margin|vds_margin_vdss|gain|vmirror|vcs|itail|idd_off|cin) = ' build/sa_dc/$$corner.log; \
 	done
 
 clean:

@@ -51,19 +51,17 @@ let slope = deriv(stage)
 let gain = slope[8]
 echo "gain = $&gain"
 
-* check the outputs at 40 mV either way
-dc vdiff -0.04 0.04 0.08
-let so_low = v(so)[0]
-let so_high = v(so)[1]
-let sob_high = v(sob)[0]
-let sob_low = v(sob)[1]
-echo "so_40mv = $&so_low $&so_high"
-echo "sob_40mv = $&sob_high $&sob_low"
-
 * bit-line input capacitance at 1 MHz
 echo "sa_dc: input capacitance"
 ac lin 1 1e6 1e6
 let cin = abs(imag(i(vacbl)))/(2*pi*1e6)
 echo "cin = $&cin"
+
+* leakage with SAE low
+echo "sa_dc: supply current with SAE low"
+alter vsae dc=0
+op
+let idd_off = -i(vvddp)
+echo "idd_off = $&idd_off"
 .endc
 .end

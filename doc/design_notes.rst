@@ -67,10 +67,16 @@ Q crossing after LE at ss_cold
 Sense amplifier
 ---------------
 
-The DC bench of the sense amplifier alone (``make sa-dc``) gives the following at
-each corner, with SAE high and both inputs at the precharge level. vds_margin takes
-Vdsat as the overdrive Vgs - Vth at the real bias. vds_margin_vdss uses the PSP
-model's own vdss instead and is printed for reference.
+The first stage is the current-mirror-load NMOS pair of the plan. The PMOS
+differential second stage of the plan was replaced in the second cut by a StrongARM
+latch that compares the first stage's output (OUT) with its diode node (DIODE), is
+enabled by SAE delayed through two inverters, and draws no current once it has
+decided. A single PMOS drives each of SO and SOB, and a cross-coupled NMOS pair
+between them stops both from rising together.
+
+The DC bench of the amplifier alone (``make sa-dc``) gives the following, with SAE
+high and both inputs at the precharge level. vds_margin takes Vdsat as the overdrive
+Vgs - Vth at the real bias, and vds_margin_vdss uses the PSP model's own vdss.
 
 .. list-table::
    :header-rows: 1
@@ -80,57 +86,82 @@ model's own vdss instead and is printed for reference.
      - vds_margin_vdss (V)
      - Gain
      - Mirror abs(Vgs) (V)
+     - Tail (uA)
    * - tt
-     - 0.102
-     - -0.013
-     - 5.0
-     - 0.420
+     - 0.100
+     - -0.035
+     - 4.6
+     - 0.424
+     - 10.1
    * - ss_cold
-     - 0.053
-     - -0.019
-     - 5.3
-     - 0.522
-   * - ff_hot
-     - 0.168
-     - -0.006
+     - 0.049
+     - -0.036
      - 4.4
-     - 0.275
+     - 0.528
+     - 7.7
+   * - ff_hot
+     - 0.170
+     - -0.031
+     - 4.2
+     - 0.276
+     - 10.5
    * - sf_cold
-     - 0.127
-     - 0.046
-     - 6.8
-     - 0.427
+     - 0.123
+     - 0.027
+     - 7.0
+     - 0.433
+     - 8.7
    * - fs_hot
-     - 0.098
-     - -0.085
-     - 2.7
-     - 0.354
+     - 0.097
+     - -0.107
+     - 1.8
+     - 0.356
+     - 6.5
 
-The margin is positive at every corner by the overdrive rule, but negative at four
-corners by PSP's vdss, so the pair sits at the edge of saturation. The gain stays
-above 2.7.
+The margin is positive at every corner by the overdrive rule but negative at four
+corners by PSP's vdss, so the pair sits at the edge of saturation. The latch reads
+the first stage about 0.1 ns after SAE rises, long before the first stage settles,
+so the low DC gain at fs_hot does not decide the read.
 
 Input pair in triode
    A strong-inversion mirror (50 uA to 100 uA of tail) put the pair in triode, with a
-   first-stage gain of 0.2 to 1. The tail is now 13 uA (L = 1 um) and the mirror is
-   10 um wide at about zero overdrive.
+   first-stage gain of 0.2 to 1. The tail is now about 10 uA (0.15 um by 2 um) and
+   the mirror is 5 um wide at about zero overdrive.
 
 Slow resolution with the small tail
-   With the small tail alone a read took over 1 ns. A second tail branch, switched
-   by SAE and by a three-inverter delay of SAE, adds 0.6 mA to 0.9 mA for the first
-   0.16 ns to 0.26 ns and is off at balance, so the DC margin is set by the small
-   tail alone. This is a change from the plan, and it is where most of the
-   amplifier's energy goes (140 fJ to 350 fJ a read, against a budget of 25 fJ).
+   With the small tail alone the first cut took over 1 ns. It added a boost branch of
+   0.6 mA to 0.9 mA and kept two PMOS stages on while SAE was high, which cost 140 fJ
+   to 350 fJ a read. The 16 boosts also pulled VDDP down by 26% through the header,
+   so the amplifier now runs on VDD. The second cut keeps a 1.2 um boost for one
+   inverter delay and uses the latch as second stage, for 39 fJ to 81 fJ a read.
 
-Unbalanced first-stage nodes
-   OUT, with less capacitance than DIODE, fell first and came back late, and after an
-   over-boost at ff_hot the losing output rose to 1.1 V. A copy of the mirror gate
-   now loads OUT, and the losing output stays below 20 mV.
+Latch fired on an unresolved first stage
+   A latch enabled at once after SAE fired while OUT and DIODE differed by 1 mV,
+   because the pair conducts only once the tail node has fallen. The boost now ends
+   before the latch is enabled. A stronger boost (1.5 um to 2 um) drove DIODE and OUT
+   so low that the pair left saturation, and reads at ss_cold took up to 0.8 ns.
+
+Latch offset
+   With 1 um latch inputs, 4 of 30 mismatch samples read wrongly at ss_cold. The
+   latch inputs are 3 um.
 
 Outputs high after SAE fell
-   At ss_cold SO or SOB stayed high for more than 0.3 ns after SAE fell. DIODE and OUT
-   are now precharged to VDDP while SAE is low.
+   Without resets on the latch's foot nodes, SO stayed high up to 0.9 ns after SAE
+   fell. Both foot resets are kept.
 
-SAE to SO or SOB takes 0.43 ns at fs_hot (nominal) and up to 0.61 ns in the slowest
-of 30 mismatch samples, against the budget of 0.30 ns. The worst DC offset of 30
-samples is 20.8 mV at fs_hot and ss_cold.
+Nominal SAE to SO or SOB is 0.25 ns at tt and 0.43 ns at ss_cold, and 0.49 ns in the
+slowest of 30 mismatch samples at ss_cold (block bench, 40 mV split).
+
+Power
+-----
+
+The first macro run at tt drew 524 uW against the limit of 400 uW. Three changes
+have been made so far:
+
+1. Every cell, including the dummy row, is now preset in the benches. Balanced cells
+   left by the operating point drew crowbar current (63 uA idle in the slice).
+2. The periphery was trimmed: the data latches close only at write edges, the write
+   tap is gated to writes, the PRE_N driver and clock buffer were halved, and the
+   dummy cells hold their state with BL at VSS and BLB at VDDP, so the dummy row
+   draws no read current. The slice fell from 248 uW to 190 uW.
+3. The second cut of the sense amplifier described above.

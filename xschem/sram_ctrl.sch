@@ -236,6 +236,6 @@ C {sg13g2_stdcells/sg13g2_nor2b_2.sym} 320 1440 0 0 {name=xWEG VDD=VDDP VSS=VSS 
 C {lab_pin.sym} 260 1420 0 1 {name=l_WEG_A lab=WEL}
 C {lab_pin.sym} 260 1460 0 1 {name=l_WEG_B_N lab=WLEN}
 C {lab_pin.sym} 380 1440 0 0 {name=l_WEG_Y lab=WEI}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 640 1440 0 0 {name=xBWE VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 640 1440 0 0 {name=xBWE VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 600 1440 0 1 {name=l_BWE_A lab=WEI}
 C {lab_pin.sym} 680 1440 0 0 {name=l_BWE_X lab=WE}

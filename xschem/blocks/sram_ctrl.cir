@@ -62,5 +62,5 @@ XWL2 WLENB WLENRN WLEN VDDP VSS sg13g2_nand2_1
 XBPR PRE_N ACTI VDDP VSS sg13g2_buf_4
 XBAC ACT ACTI VDDP VSS sg13g2_buf_1
 XWEG WEI WEL WLEN VDDP VSS sg13g2_nor2b_2
-XBWE WE WEI VDDP VSS sg13g2_buf_4
+XBWE WE WEI VDDP VSS sg13g2_buf_8
 .ends

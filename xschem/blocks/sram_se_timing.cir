@@ -44,8 +44,7 @@ XSS SAEN ARMED DFN VDDP VSS sg13g2_nand2_2
 XSAB SAE SAEN VDDP VSS sg13g2_inv_8
 
 * resolve delay, SAE to LE, covers the slowest mismatch sample of the amplifier
-XT11 T11 SAE VDDP VSS sg13g2_dlygate4sd1_1
-XT12 LEON T11 VDDP VSS sg13g2_dlygate4sd1_1
+XT11 LEON SAE VDDP VSS sg13g2_dlygate4sd1_1
 
 * LE width, longer than the latch's slower reset at ss_cold
 XT21 T21 LEON VDDP VSS sg13g2_dlygate4sd3_1
