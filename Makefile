@@ -7,7 +7,7 @@ NETLISTS := $(BLOCKS:%=build/%.spice)
 CONFIG := signoff/sram16x16.toml
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists macro test sa-dc check-typeout clean
+.PHONY: all netlists macro test sa-dc check-typeout crossings clean
 .PRECIOUS: xschem/%.sch
 
 all: macro
@@ -68,3 +68,9 @@ check-typeout:
 	  cmp -s $$scratch/$$file benches/$$file || { echo "benches/$$file is stale"; exit 1; }; \
 	done; \
 	rm -rf $$scratch; echo "check-typeout: every typed-out file is current"
+
+# shortest benches at the crossings of the specification's ranges, outside signoff
+CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold ff_passives_wcs ss_passives_bcs
+crossings: $(NETLISTS)
+	@printf '%s\n' $(CROSSINGS) | xargs -P 6 -I{} sh -c \
+	  'scripts/run_deck.sh benches/snm.sp {} && scripts/run_deck.sh benches/slice.sp {}'

@@ -165,3 +165,61 @@ have been made so far:
    dummy cells hold their state with BL at VSS and BLB at VDDP, so the dummy row
    draws no read current. The slice fell from 248 uW to 190 uW.
 3. The second cut of the sense amplifier described above.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest benches (snm and slice, nominal models) at
+corners that the specification's ranges allow but the locked corners do not cover.
+Every read was correct and both outputs never rose together. The run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - SNM (mV)
+     - Flip (ns)
+     - Differential at SAE (mV)
+   * - ss_cold_high
+     - ss, 1.32 V, -40 C, wcs
+     - 405
+     - 0.41
+     - 84
+   * - ss_hot
+     - ss, 1.08 V, 125 C, wcs
+     - 301
+     - 0.78
+     - 59
+   * - ff_hot_low
+     - ff, 1.08 V, 125 C, bcs
+     - 243
+     - 0.60
+     - 69
+   * - ff_cold
+     - ff, 1.32 V, -40 C, bcs
+     - 347
+     - 0.30
+     - 112
+   * - ff_passives_wcs
+     - ff, 1.32 V, 125 C, wcs
+     - 285
+     - 0.56
+     - 65
+   * - ss_passives_bcs
+     - ss, 1.08 V, -40 C, bcs
+     - 310
+     - 0.49
+     - 101
+
+ss_hot gives the slowest write of all, 0.78 ns without mismatch, so it is the case
+to watch when the write path changes. No mismatch run has been made at the
+crossings.
+
+Simulator settings
+------------------
+
+The operating point of a sleeping macro at -40 C did not converge (gmin and source
+stepping failed), because the periphery nets float between devices that are off.
+Every run now uses ``rshunt=1e12``, a 1 Tohm resistor from each node to ground. It
+adds about 1 pA a node, far below the leakage that the benches measure.
