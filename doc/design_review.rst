@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan of sram16x16 was reviewed against its specification before design work
-began, and again by a second reading of the plan. Each case below failed for the
-plan as it stood. The table gives the fix that the design carries and the bench or
+began, and again by a second reading of the plan (cases R2). The changes that the
+first cut made to the plan were then reviewed in the same way, by reading and hand
+arithmetic only (cases R3). Each case below failed for the plan or the design as it
+stood. The table gives the fix that the design carries and the bench or
 run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``.
 
 .. list-table::
@@ -46,9 +48,11 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        single-ended second stage trips at a point set by the PMOS against the NMOS
        threshold.
      - major
-     - Wide mirror in weak inversion, input pair of 0.78 um2 at the length with
-       the highest threshold, and a PMOS differential second stage for each of SO
-       and SOB.
+     - Wide mirror in weak inversion and an input pair of 0.78 um2 at the length
+       with the highest threshold. The second stage compares the first stage's
+       output with its diode node, as planned, but as a StrongARM latch rather
+       than a PMOS pair, because the PMOS stages drew static current for the whole
+       of SAE (see the design notes).
      - ``make sa-dc`` (pair Vds less Vdsat and first-stage gain at every corner,
        recorded in the design notes) and row sense_outputs_exclusive.
    * - DR5
@@ -119,3 +123,39 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        header waits only for the access latch.
      - Rows idle_edge_power_down and idle_edge_q_held (awake case of the wake
        bench).
+   * - R3.1
+     - PD rising within about 0.3 ns before or after an enabled edge: the sleep
+       latch sets before ACT is seen, and PDC cuts the word line and WE short, so a
+       write can be dropped or only partly written.
+     - major
+     - Not fixed yet. The datasheet states a PD window around enabled edges. The
+       circuit fix is to let the clock pulse hold off the sleep latch and to make
+       the timing-latch reset win over FIRED.
+     - Listed in ``signoff/pending`` (pd_edge_window), with wake cases at
+       edge - 0.3 ns and edge + 0.2 ns still to be added.
+   * - R3.2
+     - Q holding through a real VDDP collapse is not tested: the awake case sleeps
+       only 6.5 ns, and the asleep cases start with Q low and read all ones.
+     - major
+     - Not fixed yet. The asleep cases must preset a mixed Q word, check it before
+       the first read and read its complement.
+     - Listed in ``signoff/pending`` (q_hold_collapsed_vddp).
+   * - R3.3
+     - The slice's word-line loads have source and drain at VDDP, so they present
+       about 30 fF less than 15 real columns and the slice's real row gets a longer
+       pulse than the macro's.
+     - minor
+     - Not fixed yet. Tie one load device per column to VSS or use real cells.
+     - Listed in ``signoff/pending`` (slice_word_line_load).
+   * - R3.4
+     - The 4.55 um square MIM capacitor does not fit the 2.5 um column pitch, and
+       some comments still assume a 30 fF bit line (about 55 fF now).
+     - minor
+     - Reshape the capacitor along the column when the column is drawn.
+     - Listed with the column layout in ``signoff/pending``.
+   * - R3.5
+     - With CLK high shorter than about 3.5 ns at ss_hot, the write row is still up
+       when the input latches reopen.
+     - minor
+     - The datasheet states a minimum CLK high time of 4.5 ns.
+     - README interface section.

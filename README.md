@@ -53,13 +53,13 @@ CI (`.ci/run`) netlists from source, runs `make check-typeout` and `make test`, 
 | PD | input | Power-down, active high, asynchronous. It takes effect once the access in progress has ended. |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-The input latches are open while CLK is low, so every input must be stable from its setup time (1 ns) before the rising edge until CLK falls. The first access edge after PD falls may come tWAKE = 6 ns later, and CEN may fall its setup time before it.
+The input latches are open while CLK is low, so every input must be stable from its setup time (1 ns) before the rising edge until CLK falls. CLK must stay high for at least 4.5 ns, because a write keeps its word line up for about 3.5 ns at the slowest corner. PD must not rise within 0.5 ns of an enabled edge; closer than that, the access can be cut short. The first access edge after PD falls may come tWAKE = 6 ns later, and CEN may fall its setup time before it.
 
 ## Design
 
-The periphery runs on VDDP, which a 40 um PMOS header takes from VDD. The array, the output latches, the sense amplifiers and the header's own logic run on VDD. The design is in `xschem/`: each leaf block is an xschem schematic typed out by `xschem/typeout.py` from its device list in `xschem/blocks/`, where every device carries the reason for its size. The column (`spice/sram_column.spice`) is written by hand. The macro and the one-column slice are typed out by `spice/typeout.py`, with wire estimates on every word line and long control line.
+The periphery runs on VDDP, which a 40 um PMOS header takes from VDD. The array, the output latches, the sense amplifiers and the header's own logic run on VDD. The sense amplifiers sit on VDD because their tail boost fires in all 16 columns at once. The design is in `xschem/`: each leaf block is an xschem schematic typed out by `xschem/typeout.py` from its device list in `xschem/blocks/`, where every device carries the reason for its size. The column (`spice/sram_column.spice`) is written by hand. The macro and the one-column slice are typed out by `spice/typeout.py`, with wire estimates on every word line and long control line.
 
-A read starts when the clock pulse sets the access latch (ACT, which releases precharge) and the word-line latch (WLEN). The selected row and a dummy row of 16 cells rise through the same decode gates. When the dummy row reaches the far end, WLON falls and ends both rows, so the bit lines develop only for the length of one self-timed pulse. The dummy row's fall then raises SAE. LE loads the output latch after a kit delay cell, SAE falls with LE, and PREON returns precharge after LE. A write drives the bit lines through a cross-coupled write driver from the edge and keeps the word line up for a longer tap of the same chain.
+A read starts when the clock pulse sets the access latch (ACT, which releases precharge) and the word-line latch (WLEN). The selected row and a dummy row of 16 cells rise through copies of the same decode gates. The access devices are 1.5 um long and each bit line carries a kit MIM capacitor, so that one self-timed pulse develops 60 mV to 90 mV. When the dummy row reaches the far end, WLON falls and ends both rows, so the bit lines develop only for the length of one self-timed pulse. The dummy row's fall then raises SAE. The sense amplifier is a current-mirror-load NMOS pair whose output and diode node feed a StrongARM latch. LE loads the output latch after a kit delay cell, and PREON returns precharge once LE has fallen. A write drives the bit lines through a cross-coupled write driver from the edge and keeps the word line up for a longer tap of the same chain.
 
 PD is captured on VDD and acts once ACT is clear. PDC then blocks the clock pulse, resets every timing latch and clamps every word line. The header turns off and VDDP decays, while the cells and Q stay on VDD. When PD falls the header recharges VDDP, and PDC is released once a detector sees VDDP near VDD and CLK is low.
 
