@@ -34,6 +34,8 @@ let above = gap gt 0
 let last = length(above) - 1
 let before_last = last - 1
 let crossings = (length(above) - 1) * mean(abs(above[1,$&last] - above[0,$&before_last]))
+* a cell with one stable state has no lobes and no margin, but its curves still move with mismatch
+let gap_peak_mv = 1000 * vecmax(abs(gap)) / sqrt(2)
 let snm_mv = 0
 if crossings ge 3
   let lobe_gap = abs(gap)
@@ -44,6 +46,6 @@ if crossings ge 3
   meas dc lobe_two max lobe_gap from=$&middle to=$&third
   let snm_mv = 1000 * (lobe_one * (lobe_one le lobe_two) + lobe_two * (lobe_one gt lobe_two)) / sqrt(2)
 end
-print crossings snm_mv
+print crossings gap_peak_mv snm_mv
 .endc
 .end

@@ -223,3 +223,18 @@ The operating point of a sleeping macro at -40 C did not converge (gmin and sour
 stepping failed), because the periphery nets float between devices that are off.
 Every run now uses ``rshunt=1e12``, a 1 Tohm resistor from each node to ground. It
 adds about 1 pA a node, far below the leakage that the benches measure.
+
+Planted fault judged as no catch
+   With the bitcell fault planted, every mismatch sample gave an SNM of exactly
+   0 mV, and the sign-off took the unchanging figure as a sign that mismatch did not
+   act, so the fault counted as no catch. The SNM bench now also prints the largest
+   gap between the rotated curves (``gap_peak_mv``), which moves with mismatch in a
+   cell with one stable state too.
+
+Runs that did not finish
+   In the whole run, the macro bench at tt and sf_cold, the wake bench at ff_hot and
+   three slice samples (ff_hot, sf_cold and ss_cold) passed their time limits. At
+   sf_cold the operating point stayed in gmin stepping. At tt it converged, but the
+   transient advanced only about 12 ns in 30 minutes, against 7 minutes for the
+   whole deck in an earlier run of the same bench. The cause is not found yet, and
+   these rows stand in ``signoff/pending``.

@@ -25,7 +25,27 @@ sram16x16 is a 256-bit synchronous static RAM macro for IHP SG13G2, organised as
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (xschem, with junction areas and wire estimates), simulated in ngspice in the whole run of `signoff run signoff/sram16x16.toml` made on 2026-12-24 on this machine, unless the row says otherwise. Nothing is drawn or extracted yet. Rows that are not met, or whose runs did not finish at every corner, stand in `signoff/pending`.
+
+| Row | Limit | Worst figure and where | Status |
+|---|---|---|---|
+| function_tt (macro_tt) | 256 bits | 256 bits, tt | met |
+| power (macro_tt) | 400 uW | 311.7 uW, tt | met |
+| function (macro) | 64 bits | 64 bits at ss_cold, ff_hot, fs_hot | open: tt and sf_cold did not finish |
+| read_access (macro) | 3.5 ns, extracted | 2.91 ns, ss_cold (schematic) | open: tt and sf_cold did not finish, column not extracted |
+| bl_differential (slice, 30 samples) | 150 mV | 99.6 mV, ss_cold | open: 3 of 150 samples did not finish |
+| read_mismatch (slice, 30 samples) | 2 reads | 2 reads, every finished sample | open: as above |
+| write_mismatch (slice, 30 samples) | 1.0 ns | 0.65 ns, fs_hot | open: as above |
+| read_snm (snm, 30 samples) | 100 mV | 219 mV, fs_hot | met |
+| wake (wake) | 10 ns | 8.9 ns, ss_cold | open: ff_hot did not finish |
+| wake_retention (wake) | 256 bits | 256 bits in every finished case | open: as wake |
+| sleep_leakage (stretch, leakage) | 5 nA a bit | 17.7 nA a bit, ff_hot | unmet, stretch |
+| model_access | 10% | no timed model yet | open |
+| bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast, bist_macro | see the limits file | no controller yet | open |
+| sense_outputs_exclusive (own row) | 0 | 0 in every finished sample | open: as the slice rows |
+| read_held_through_power_down, idle_edge_power_down, idle_edge_q_held (own rows) | 16 bits, 1, 16 bits | met at ss_cold, sf_cold, fs_hot | open: ff_hot did not finish |
+
+The slice also prints the smallest differential at SAE (62.3 mV, fs_hot), the differential when LE falls (54.4 mV, fs_hot) and the swing just before precharge returns (137 mV, ss_cold). The macro bench prints a VDDP droop during reads of 4.9% at ff_hot. The wake deck now prints each case's figures by name, one line a case.
 
 ## Using it
 
@@ -67,7 +87,18 @@ See `doc/design_review.rst` for the review cases and their fixes, and `doc/desig
 
 ## Run times
 
-RUN_TIMES
+CPU time of one run of each bench, from the whole run on 8 cores (loaded, so single runs are faster):
+
+| Bench | One run | Runs in a whole run |
+|---|---|---|
+| snm | about 5 s | 150 |
+| slice | 1.5 min to 3 min (three samples passed 10 min) | 150 |
+| macro | 5 min to 15 min (tt and sf_cold passed 30 min) | 5 |
+| macro_tt | about 35 min | 1 |
+| wake | 15 min to 20 min (ff_hot passed 45 min) | 5 |
+| leakage | about 2 min | 1 |
+
+The whole of `.ci/run` took about 90 minutes of wall time on 8 cores, against the aim of 60 minutes. This stands in `signoff/pending`.
 
 ## Open items
 
