@@ -158,12 +158,7 @@ def expected_reads(operations):
 
 
 def bit_check_lines(tag, sample, word):
-    lines = []
-    for bit in range(BITS):
-        lines.append(f"meas tran {tag}_b{bit} find v(q{bit}) at={sample:g}n")
-        compare = "gt" if (word >> bit) & 1 else "lt"
-        lines.append(f"let bits_correct = bits_correct + ({tag}_b{bit} {compare} vhalf)")
-    return lines
+    return count_lines(tag, sample, word, "bits_correct", reset=False)
 
 
 def running_max(name, value):
@@ -239,8 +234,8 @@ def macro_tt_deck():
                         operations, 0, power=True, access=False)
 
 
-def count_lines(tag, sample, word, total):
-    lines = [f"let {total} = 0"]
+def count_lines(tag, sample, word, total, reset=True):
+    lines = [f"let {total} = 0"] if reset else []
     for bit in range(BITS):
         lines.append(f"meas tran {tag}_b{bit} find v(q{bit}) at={sample:g}n")
         compare = "gt" if (word >> bit) & 1 else "lt"
