@@ -4,10 +4,15 @@ BLOCKS := sram_bitcell sram_precharge sram_write_driver sram_sense_amp sram_out_
           sram_decoder sram_se_timing sram_ctrl sram_header
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/%.spice)
+# blocks of kit cells, typed out from a device list; the analog leaves are drawn
+TYPED_BLOCKS := sram_decoder sram_se_timing sram_ctrl
 CONFIG := signoff/sram16x16.toml
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all netlists macro test sa-dc check-typeout crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COLUMN_BLOCKS := sram_bitcell sram_precharge sram_write_driver sram_sense_amp sram_out_latch
+
+.PHONY: all netlists layout macro test sa-dc check-typeout crossings clean
 .PRECIOUS: xschem/%.sch
 
 all: macro
@@ -25,13 +30,29 @@ build/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# column layout, drawn by its Magic script
+layout: build/layout/sram_column.gds build/sram_column.spice
+
+build/layout/sram_column.gds: layout/sram_column.tcl layout/sram_paint.tcl $(COLUMN_BLOCKS:%=layout/%.tcl)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_column.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+# column schematic with its leaves, for LVS
+build/sram_column.spice: spice/sram_column.spice $(COLUMN_BLOCKS:%=build/%.spice)
+	cat $^ > $@
+
 # whole macro at the typical corner
 macro: $(NETLISTS)
 	signoff sim $(CONFIG) macro_tt --corner tt
 
-# every check of the configuration
-test: $(NETLISTS)
-	signoff run $(CONFIG)
+# every check of the column and of the macro
+# The column's sign-off runs first and its failure does not stop the macro's, so
+# that one CI run reports both.
+test: $(NETLISTS) layout
+	status=0; signoff run signoff/sram_column.toml || status=1; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 # sense amplifier operating point at every corner
 sa-dc: build/sram_sense_amp.spice
@@ -56,7 +77,7 @@ clean:
 # typed-out files must equal what their scripts write now
 check-typeout:
 	@scratch=$$(mktemp -d); \
-	for block in $(BLOCKS); do \
+	for block in $(TYPED_BLOCKS); do \
 	  python3 xschem/typeout.py xschem/blocks/$$block.cir $$scratch/$$block.sch > /dev/null || exit 1; \
 	  cmp -s $$scratch/$$block.sch xschem/$$block.sch || { echo "xschem/$$block.sch is stale"; exit 1; }; \
 	done; \
@@ -64,13 +85,14 @@ check-typeout:
 	for file in sram16x16.spice sram_slice.spice; do \
 	  cmp -s $$scratch/$$file spice/$$file || { echo "spice/$$file is stale"; exit 1; }; \
 	done; \
-	for file in macro.sp macro_tt.sp wake.sp leakage.sp; do \
+	for file in macro_tt.sp leakage.sp macro_dut.inc array_preset.inc cell_bits.inc q_asleep.inc; do \
 	  cmp -s $$scratch/$$file benches/$$file || { echo "benches/$$file is stale"; exit 1; }; \
 	done; \
 	rm -rf $$scratch; echo "check-typeout: every typed-out file is current"
 
 # shortest benches at the crossings of the specification's ranges, outside signoff
 CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold ff_passives_wcs ss_passives_bcs
-crossings: $(NETLISTS)
+crossings: $(NETLISTS) layout
+	signoff extract signoff/sram_column.toml
 	@printf '%s\n' $(CROSSINGS) | xargs -P 6 -I{} sh -c \
 	  'scripts/run_deck.sh benches/snm.sp {} && scripts/run_deck.sh benches/slice.sp {}'

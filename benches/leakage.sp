@@ -7,48 +7,7 @@
 .include spice/sram_column.spice
 .include spice/sram16x16.spice
 
-* supply through 1 ohm; the capture flip-flops have their own supply
-vsupply vsup 0 {vdd}
-rsupply vsup vdd 1
-vground vss 0 0
-vload vdd_load 0 {vdd}
-
-* macro
-xmacro clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd vdd vss sram16x16
-
-* Q loads: a kit flip-flop data input and 10 fF of wire
-xcapture0 qff0 0 q0 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q0 q0 vss 10f
-xcapture1 qff1 0 q1 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q1 q1 vss 10f
-xcapture2 qff2 0 q2 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q2 q2 vss 10f
-xcapture3 qff3 0 q3 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q3 q3 vss 10f
-xcapture4 qff4 0 q4 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q4 q4 vss 10f
-xcapture5 qff5 0 q5 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q5 q5 vss 10f
-xcapture6 qff6 0 q6 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q6 q6 vss 10f
-xcapture7 qff7 0 q7 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q7 q7 vss 10f
-xcapture8 qff8 0 q8 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q8 q8 vss 10f
-xcapture9 qff9 0 q9 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q9 q9 vss 10f
-xcapture10 qff10 0 q10 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q10 q10 vss 10f
-xcapture11 qff11 0 q11 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q11 q11 vss 10f
-xcapture12 qff12 0 q12 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q12 q12 vss 10f
-xcapture13 qff13 0 q13 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q13 q13 vss 10f
-xcapture14 qff14 0 q14 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q14 q14 vss 10f
-xcapture15 qff15 0 q15 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q15 q15 vss 10f
+.include benches/macro_dut.inc
 
 * inputs through 100 ohm, held
 vclk clk_s 0 pwl(0 0)
@@ -101,98 +60,8 @@ vd15 d15_s 0 pwl(0 0)
 rd15 d15_s d15 100
 
 * preset: asleep, array loaded
-.ic v(xmacro.vddp)=0 v(xmacro.xheader.slp)={vdd} v(xmacro.xheader.pdci)={vdd} v(xmacro.xdummy_c0.q)=0 v(xmacro.xdummy_c0.qb)={vdd} v(xmacro.xdummy_c1.q)=0
-+ v(xmacro.xdummy_c1.qb)={vdd} v(xmacro.xdummy_c2.q)=0 v(xmacro.xdummy_c2.qb)={vdd} v(xmacro.xdummy_c3.q)=0 v(xmacro.xdummy_c3.qb)={vdd} v(xmacro.xdummy_c4.q)=0
-+ v(xmacro.xdummy_c4.qb)={vdd} v(xmacro.xdummy_c5.q)=0 v(xmacro.xdummy_c5.qb)={vdd} v(xmacro.xdummy_c6.q)=0 v(xmacro.xdummy_c6.qb)={vdd} v(xmacro.xdummy_c7.q)=0
-+ v(xmacro.xdummy_c7.qb)={vdd} v(xmacro.xdummy_c8.q)=0 v(xmacro.xdummy_c8.qb)={vdd} v(xmacro.xdummy_c9.q)=0 v(xmacro.xdummy_c9.qb)={vdd} v(xmacro.xdummy_c10.q)=0
-+ v(xmacro.xdummy_c10.qb)={vdd} v(xmacro.xdummy_c11.q)=0 v(xmacro.xdummy_c11.qb)={vdd} v(xmacro.xdummy_c12.q)=0 v(xmacro.xdummy_c12.qb)={vdd} v(xmacro.xdummy_c13.q)=0
-+ v(xmacro.xdummy_c13.qb)={vdd} v(xmacro.xdummy_c14.q)=0 v(xmacro.xdummy_c14.qb)={vdd} v(xmacro.xdummy_c15.q)=0 v(xmacro.xdummy_c15.qb)={vdd} v(xmacro.xcolumn0.xcell0.q)={vdd}
-+ v(xmacro.xcolumn0.xcell0.qb)=0 v(xmacro.xcolumn1.xcell0.q)=0 v(xmacro.xcolumn1.xcell0.qb)={vdd} v(xmacro.xcolumn2.xcell0.q)={vdd} v(xmacro.xcolumn2.xcell0.qb)=0 v(xmacro.xcolumn3.xcell0.q)=0
-+ v(xmacro.xcolumn3.xcell0.qb)={vdd} v(xmacro.xcolumn4.xcell0.q)={vdd} v(xmacro.xcolumn4.xcell0.qb)=0 v(xmacro.xcolumn5.xcell0.q)=0 v(xmacro.xcolumn5.xcell0.qb)={vdd} v(xmacro.xcolumn6.xcell0.q)={vdd}
-+ v(xmacro.xcolumn6.xcell0.qb)=0 v(xmacro.xcolumn7.xcell0.q)=0 v(xmacro.xcolumn7.xcell0.qb)={vdd} v(xmacro.xcolumn8.xcell0.q)={vdd} v(xmacro.xcolumn8.xcell0.qb)=0 v(xmacro.xcolumn9.xcell0.q)={vdd}
-+ v(xmacro.xcolumn9.xcell0.qb)=0 v(xmacro.xcolumn10.xcell0.q)=0 v(xmacro.xcolumn10.xcell0.qb)={vdd} v(xmacro.xcolumn11.xcell0.q)=0 v(xmacro.xcolumn11.xcell0.qb)={vdd} v(xmacro.xcolumn12.xcell0.q)={vdd}
-+ v(xmacro.xcolumn12.xcell0.qb)=0 v(xmacro.xcolumn13.xcell0.q)={vdd} v(xmacro.xcolumn13.xcell0.qb)=0 v(xmacro.xcolumn14.xcell0.q)=0 v(xmacro.xcolumn14.xcell0.qb)={vdd} v(xmacro.xcolumn15.xcell0.q)=0
-+ v(xmacro.xcolumn15.xcell0.qb)={vdd} v(xmacro.xcolumn0.xcell1.q)=0 v(xmacro.xcolumn0.xcell1.qb)={vdd} v(xmacro.xcolumn1.xcell1.q)={vdd} v(xmacro.xcolumn1.xcell1.qb)=0 v(xmacro.xcolumn2.xcell1.q)=0
-+ v(xmacro.xcolumn2.xcell1.qb)={vdd} v(xmacro.xcolumn3.xcell1.q)={vdd} v(xmacro.xcolumn3.xcell1.qb)=0 v(xmacro.xcolumn4.xcell1.q)=0 v(xmacro.xcolumn4.xcell1.qb)={vdd} v(xmacro.xcolumn5.xcell1.q)={vdd}
-+ v(xmacro.xcolumn5.xcell1.qb)=0 v(xmacro.xcolumn6.xcell1.q)=0 v(xmacro.xcolumn6.xcell1.qb)={vdd} v(xmacro.xcolumn7.xcell1.q)={vdd} v(xmacro.xcolumn7.xcell1.qb)=0 v(xmacro.xcolumn8.xcell1.q)=0
-+ v(xmacro.xcolumn8.xcell1.qb)={vdd} v(xmacro.xcolumn9.xcell1.q)={vdd} v(xmacro.xcolumn9.xcell1.qb)=0 v(xmacro.xcolumn10.xcell1.q)={vdd} v(xmacro.xcolumn10.xcell1.qb)=0 v(xmacro.xcolumn11.xcell1.q)=0
-+ v(xmacro.xcolumn11.xcell1.qb)={vdd} v(xmacro.xcolumn12.xcell1.q)=0 v(xmacro.xcolumn12.xcell1.qb)={vdd} v(xmacro.xcolumn13.xcell1.q)={vdd} v(xmacro.xcolumn13.xcell1.qb)=0 v(xmacro.xcolumn14.xcell1.q)={vdd}
-+ v(xmacro.xcolumn14.xcell1.qb)=0 v(xmacro.xcolumn15.xcell1.q)=0 v(xmacro.xcolumn15.xcell1.qb)={vdd} v(xmacro.xcolumn0.xcell2.q)=0 v(xmacro.xcolumn0.xcell2.qb)={vdd} v(xmacro.xcolumn1.xcell2.q)={vdd}
-+ v(xmacro.xcolumn1.xcell2.qb)=0 v(xmacro.xcolumn2.xcell2.q)=0 v(xmacro.xcolumn2.xcell2.qb)={vdd} v(xmacro.xcolumn3.xcell2.q)=0 v(xmacro.xcolumn3.xcell2.qb)={vdd} v(xmacro.xcolumn4.xcell2.q)={vdd}
-+ v(xmacro.xcolumn4.xcell2.qb)=0 v(xmacro.xcolumn5.xcell2.q)={vdd} v(xmacro.xcolumn5.xcell2.qb)=0 v(xmacro.xcolumn6.xcell2.q)=0 v(xmacro.xcolumn6.xcell2.qb)={vdd} v(xmacro.xcolumn7.xcell2.q)=0
-+ v(xmacro.xcolumn7.xcell2.qb)={vdd} v(xmacro.xcolumn8.xcell2.q)={vdd} v(xmacro.xcolumn8.xcell2.qb)=0 v(xmacro.xcolumn9.xcell2.q)=0 v(xmacro.xcolumn9.xcell2.qb)={vdd} v(xmacro.xcolumn10.xcell2.q)=0
-+ v(xmacro.xcolumn10.xcell2.qb)={vdd} v(xmacro.xcolumn11.xcell2.q)={vdd} v(xmacro.xcolumn11.xcell2.qb)=0 v(xmacro.xcolumn12.xcell2.q)=0 v(xmacro.xcolumn12.xcell2.qb)={vdd} v(xmacro.xcolumn13.xcell2.q)=0
-+ v(xmacro.xcolumn13.xcell2.qb)={vdd} v(xmacro.xcolumn14.xcell2.q)=0 v(xmacro.xcolumn14.xcell2.qb)={vdd} v(xmacro.xcolumn15.xcell2.q)={vdd} v(xmacro.xcolumn15.xcell2.qb)=0 v(xmacro.xcolumn0.xcell3.q)=0
-+ v(xmacro.xcolumn0.xcell3.qb)={vdd} v(xmacro.xcolumn1.xcell3.q)=0 v(xmacro.xcolumn1.xcell3.qb)={vdd} v(xmacro.xcolumn2.xcell3.q)=0 v(xmacro.xcolumn2.xcell3.qb)={vdd} v(xmacro.xcolumn3.xcell3.q)=0
-+ v(xmacro.xcolumn3.xcell3.qb)={vdd} v(xmacro.xcolumn4.xcell3.q)={vdd} v(xmacro.xcolumn4.xcell3.qb)=0 v(xmacro.xcolumn5.xcell3.q)=0 v(xmacro.xcolumn5.xcell3.qb)={vdd} v(xmacro.xcolumn6.xcell3.q)=0
-+ v(xmacro.xcolumn6.xcell3.qb)={vdd} v(xmacro.xcolumn7.xcell3.q)=0 v(xmacro.xcolumn7.xcell3.qb)={vdd} v(xmacro.xcolumn8.xcell3.q)={vdd} v(xmacro.xcolumn8.xcell3.qb)=0 v(xmacro.xcolumn9.xcell3.q)=0
-+ v(xmacro.xcolumn9.xcell3.qb)={vdd} v(xmacro.xcolumn10.xcell3.q)=0 v(xmacro.xcolumn10.xcell3.qb)={vdd} v(xmacro.xcolumn11.xcell3.q)={vdd} v(xmacro.xcolumn11.xcell3.qb)=0 v(xmacro.xcolumn12.xcell3.q)=0
-+ v(xmacro.xcolumn12.xcell3.qb)={vdd} v(xmacro.xcolumn13.xcell3.q)=0 v(xmacro.xcolumn13.xcell3.qb)={vdd} v(xmacro.xcolumn14.xcell3.q)=0 v(xmacro.xcolumn14.xcell3.qb)={vdd} v(xmacro.xcolumn15.xcell3.q)={vdd}
-+ v(xmacro.xcolumn15.xcell3.qb)=0 v(xmacro.xcolumn0.xcell4.q)={vdd} v(xmacro.xcolumn0.xcell4.qb)=0 v(xmacro.xcolumn1.xcell4.q)=0 v(xmacro.xcolumn1.xcell4.qb)={vdd} v(xmacro.xcolumn2.xcell4.q)={vdd}
-+ v(xmacro.xcolumn2.xcell4.qb)=0 v(xmacro.xcolumn3.xcell4.q)={vdd} v(xmacro.xcolumn3.xcell4.qb)=0 v(xmacro.xcolumn4.xcell4.q)=0 v(xmacro.xcolumn4.xcell4.qb)={vdd} v(xmacro.xcolumn5.xcell4.q)=0
-+ v(xmacro.xcolumn5.xcell4.qb)={vdd} v(xmacro.xcolumn6.xcell4.q)={vdd} v(xmacro.xcolumn6.xcell4.qb)=0 v(xmacro.xcolumn7.xcell4.q)={vdd} v(xmacro.xcolumn7.xcell4.qb)=0 v(xmacro.xcolumn8.xcell4.q)=0
-+ v(xmacro.xcolumn8.xcell4.qb)={vdd} v(xmacro.xcolumn9.xcell4.q)={vdd} v(xmacro.xcolumn9.xcell4.qb)=0 v(xmacro.xcolumn10.xcell4.q)=0 v(xmacro.xcolumn10.xcell4.qb)={vdd} v(xmacro.xcolumn11.xcell4.q)=0
-+ v(xmacro.xcolumn11.xcell4.qb)={vdd} v(xmacro.xcolumn12.xcell4.q)=0 v(xmacro.xcolumn12.xcell4.qb)={vdd} v(xmacro.xcolumn13.xcell4.q)={vdd} v(xmacro.xcolumn13.xcell4.qb)=0 v(xmacro.xcolumn14.xcell4.q)=0
-+ v(xmacro.xcolumn14.xcell4.qb)={vdd} v(xmacro.xcolumn15.xcell4.q)=0 v(xmacro.xcolumn15.xcell4.qb)={vdd} v(xmacro.xcolumn0.xcell5.q)=0 v(xmacro.xcolumn0.xcell5.qb)={vdd} v(xmacro.xcolumn1.xcell5.q)={vdd}
-+ v(xmacro.xcolumn1.xcell5.qb)=0 v(xmacro.xcolumn2.xcell5.q)=0 v(xmacro.xcolumn2.xcell5.qb)={vdd} v(xmacro.xcolumn3.xcell5.q)=0 v(xmacro.xcolumn3.xcell5.qb)={vdd} v(xmacro.xcolumn4.xcell5.q)=0
-+ v(xmacro.xcolumn4.xcell5.qb)={vdd} v(xmacro.xcolumn5.xcell5.q)=0 v(xmacro.xcolumn5.xcell5.qb)={vdd} v(xmacro.xcolumn6.xcell5.q)=0 v(xmacro.xcolumn6.xcell5.qb)={vdd} v(xmacro.xcolumn7.xcell5.q)=0
-+ v(xmacro.xcolumn7.xcell5.qb)={vdd} v(xmacro.xcolumn8.xcell5.q)=0 v(xmacro.xcolumn8.xcell5.qb)={vdd} v(xmacro.xcolumn9.xcell5.q)=0 v(xmacro.xcolumn9.xcell5.qb)={vdd} v(xmacro.xcolumn10.xcell5.q)={vdd}
-+ v(xmacro.xcolumn10.xcell5.qb)=0 v(xmacro.xcolumn11.xcell5.q)=0 v(xmacro.xcolumn11.xcell5.qb)={vdd} v(xmacro.xcolumn12.xcell5.q)={vdd} v(xmacro.xcolumn12.xcell5.qb)=0 v(xmacro.xcolumn13.xcell5.q)={vdd}
-+ v(xmacro.xcolumn13.xcell5.qb)=0 v(xmacro.xcolumn14.xcell5.q)={vdd} v(xmacro.xcolumn14.xcell5.qb)=0 v(xmacro.xcolumn15.xcell5.q)=0 v(xmacro.xcolumn15.xcell5.qb)={vdd} v(xmacro.xcolumn0.xcell6.q)=0
-+ v(xmacro.xcolumn0.xcell6.qb)={vdd} v(xmacro.xcolumn1.xcell6.q)={vdd} v(xmacro.xcolumn1.xcell6.qb)=0 v(xmacro.xcolumn2.xcell6.q)=0 v(xmacro.xcolumn2.xcell6.qb)={vdd} v(xmacro.xcolumn3.xcell6.q)={vdd}
-+ v(xmacro.xcolumn3.xcell6.qb)=0 v(xmacro.xcolumn4.xcell6.q)=0 v(xmacro.xcolumn4.xcell6.qb)={vdd} v(xmacro.xcolumn5.xcell6.q)=0 v(xmacro.xcolumn5.xcell6.qb)={vdd} v(xmacro.xcolumn6.xcell6.q)={vdd}
-+ v(xmacro.xcolumn6.xcell6.qb)=0 v(xmacro.xcolumn7.xcell6.q)=0 v(xmacro.xcolumn7.xcell6.qb)={vdd} v(xmacro.xcolumn8.xcell6.q)=0 v(xmacro.xcolumn8.xcell6.qb)={vdd} v(xmacro.xcolumn9.xcell6.q)={vdd}
-+ v(xmacro.xcolumn9.xcell6.qb)=0 v(xmacro.xcolumn10.xcell6.q)=0 v(xmacro.xcolumn10.xcell6.qb)={vdd} v(xmacro.xcolumn11.xcell6.q)={vdd} v(xmacro.xcolumn11.xcell6.qb)=0 v(xmacro.xcolumn12.xcell6.q)={vdd}
-+ v(xmacro.xcolumn12.xcell6.qb)=0 v(xmacro.xcolumn13.xcell6.q)=0 v(xmacro.xcolumn13.xcell6.qb)={vdd} v(xmacro.xcolumn14.xcell6.q)=0 v(xmacro.xcolumn14.xcell6.qb)={vdd} v(xmacro.xcolumn15.xcell6.q)={vdd}
-+ v(xmacro.xcolumn15.xcell6.qb)=0 v(xmacro.xcolumn0.xcell7.q)=0 v(xmacro.xcolumn0.xcell7.qb)={vdd} v(xmacro.xcolumn1.xcell7.q)=0 v(xmacro.xcolumn1.xcell7.qb)={vdd} v(xmacro.xcolumn2.xcell7.q)=0
-+ v(xmacro.xcolumn2.xcell7.qb)={vdd} v(xmacro.xcolumn3.xcell7.q)={vdd} v(xmacro.xcolumn3.xcell7.qb)=0 v(xmacro.xcolumn4.xcell7.q)=0 v(xmacro.xcolumn4.xcell7.qb)={vdd} v(xmacro.xcolumn5.xcell7.q)={vdd}
-+ v(xmacro.xcolumn5.xcell7.qb)=0 v(xmacro.xcolumn6.xcell7.q)=0 v(xmacro.xcolumn6.xcell7.qb)={vdd} v(xmacro.xcolumn7.xcell7.q)={vdd} v(xmacro.xcolumn7.xcell7.qb)=0 v(xmacro.xcolumn8.xcell7.q)=0
-+ v(xmacro.xcolumn8.xcell7.qb)={vdd} v(xmacro.xcolumn9.xcell7.q)={vdd} v(xmacro.xcolumn9.xcell7.qb)=0 v(xmacro.xcolumn10.xcell7.q)=0 v(xmacro.xcolumn10.xcell7.qb)={vdd} v(xmacro.xcolumn11.xcell7.q)={vdd}
-+ v(xmacro.xcolumn11.xcell7.qb)=0 v(xmacro.xcolumn12.xcell7.q)={vdd} v(xmacro.xcolumn12.xcell7.qb)=0 v(xmacro.xcolumn13.xcell7.q)=0 v(xmacro.xcolumn13.xcell7.qb)={vdd} v(xmacro.xcolumn14.xcell7.q)=0
-+ v(xmacro.xcolumn14.xcell7.qb)={vdd} v(xmacro.xcolumn15.xcell7.q)={vdd} v(xmacro.xcolumn15.xcell7.qb)=0 v(xmacro.xcolumn0.xcell8.q)={vdd} v(xmacro.xcolumn0.xcell8.qb)=0 v(xmacro.xcolumn1.xcell8.q)=0
-+ v(xmacro.xcolumn1.xcell8.qb)={vdd} v(xmacro.xcolumn2.xcell8.q)={vdd} v(xmacro.xcolumn2.xcell8.qb)=0 v(xmacro.xcolumn3.xcell8.q)=0 v(xmacro.xcolumn3.xcell8.qb)={vdd} v(xmacro.xcolumn4.xcell8.q)=0
-+ v(xmacro.xcolumn4.xcell8.qb)={vdd} v(xmacro.xcolumn5.xcell8.q)={vdd} v(xmacro.xcolumn5.xcell8.qb)=0 v(xmacro.xcolumn6.xcell8.q)=0 v(xmacro.xcolumn6.xcell8.qb)={vdd} v(xmacro.xcolumn7.xcell8.q)=0
-+ v(xmacro.xcolumn7.xcell8.qb)={vdd} v(xmacro.xcolumn8.xcell8.q)=0 v(xmacro.xcolumn8.xcell8.qb)={vdd} v(xmacro.xcolumn9.xcell8.q)=0 v(xmacro.xcolumn9.xcell8.qb)={vdd} v(xmacro.xcolumn10.xcell8.q)=0
-+ v(xmacro.xcolumn10.xcell8.qb)={vdd} v(xmacro.xcolumn11.xcell8.q)=0 v(xmacro.xcolumn11.xcell8.qb)={vdd} v(xmacro.xcolumn12.xcell8.q)={vdd} v(xmacro.xcolumn12.xcell8.qb)=0 v(xmacro.xcolumn13.xcell8.q)=0
-+ v(xmacro.xcolumn13.xcell8.qb)={vdd} v(xmacro.xcolumn14.xcell8.q)=0 v(xmacro.xcolumn14.xcell8.qb)={vdd} v(xmacro.xcolumn15.xcell8.q)=0 v(xmacro.xcolumn15.xcell8.qb)={vdd} v(xmacro.xcolumn0.xcell9.q)={vdd}
-+ v(xmacro.xcolumn0.xcell9.qb)=0 v(xmacro.xcolumn1.xcell9.q)={vdd} v(xmacro.xcolumn1.xcell9.qb)=0 v(xmacro.xcolumn2.xcell9.q)={vdd} v(xmacro.xcolumn2.xcell9.qb)=0 v(xmacro.xcolumn3.xcell9.q)={vdd}
-+ v(xmacro.xcolumn3.xcell9.qb)=0 v(xmacro.xcolumn4.xcell9.q)={vdd} v(xmacro.xcolumn4.xcell9.qb)=0 v(xmacro.xcolumn5.xcell9.q)={vdd} v(xmacro.xcolumn5.xcell9.qb)=0 v(xmacro.xcolumn6.xcell9.q)={vdd}
-+ v(xmacro.xcolumn6.xcell9.qb)=0 v(xmacro.xcolumn7.xcell9.q)={vdd} v(xmacro.xcolumn7.xcell9.qb)=0 v(xmacro.xcolumn8.xcell9.q)={vdd} v(xmacro.xcolumn8.xcell9.qb)=0 v(xmacro.xcolumn9.xcell9.q)={vdd}
-+ v(xmacro.xcolumn9.xcell9.qb)=0 v(xmacro.xcolumn10.xcell9.q)={vdd} v(xmacro.xcolumn10.xcell9.qb)=0 v(xmacro.xcolumn11.xcell9.q)={vdd} v(xmacro.xcolumn11.xcell9.qb)=0 v(xmacro.xcolumn12.xcell9.q)={vdd}
-+ v(xmacro.xcolumn12.xcell9.qb)=0 v(xmacro.xcolumn13.xcell9.q)={vdd} v(xmacro.xcolumn13.xcell9.qb)=0 v(xmacro.xcolumn14.xcell9.q)={vdd} v(xmacro.xcolumn14.xcell9.qb)=0 v(xmacro.xcolumn15.xcell9.q)={vdd}
-+ v(xmacro.xcolumn15.xcell9.qb)=0 v(xmacro.xcolumn0.xcell10.q)=0 v(xmacro.xcolumn0.xcell10.qb)={vdd} v(xmacro.xcolumn1.xcell10.q)={vdd} v(xmacro.xcolumn1.xcell10.qb)=0 v(xmacro.xcolumn2.xcell10.q)=0
-+ v(xmacro.xcolumn2.xcell10.qb)={vdd} v(xmacro.xcolumn3.xcell10.q)=0 v(xmacro.xcolumn3.xcell10.qb)={vdd} v(xmacro.xcolumn4.xcell10.q)=0 v(xmacro.xcolumn4.xcell10.qb)={vdd} v(xmacro.xcolumn5.xcell10.q)={vdd}
-+ v(xmacro.xcolumn5.xcell10.qb)=0 v(xmacro.xcolumn6.xcell10.q)={vdd} v(xmacro.xcolumn6.xcell10.qb)=0 v(xmacro.xcolumn7.xcell10.q)={vdd} v(xmacro.xcolumn7.xcell10.qb)=0 v(xmacro.xcolumn8.xcell10.q)={vdd}
-+ v(xmacro.xcolumn8.xcell10.qb)=0 v(xmacro.xcolumn9.xcell10.q)={vdd} v(xmacro.xcolumn9.xcell10.qb)=0 v(xmacro.xcolumn10.xcell10.q)=0 v(xmacro.xcolumn10.xcell10.qb)={vdd} v(xmacro.xcolumn11.xcell10.q)={vdd}
-+ v(xmacro.xcolumn11.xcell10.qb)=0 v(xmacro.xcolumn12.xcell10.q)=0 v(xmacro.xcolumn12.xcell10.qb)={vdd} v(xmacro.xcolumn13.xcell10.q)={vdd} v(xmacro.xcolumn13.xcell10.qb)=0 v(xmacro.xcolumn14.xcell10.q)=0
-+ v(xmacro.xcolumn14.xcell10.qb)={vdd} v(xmacro.xcolumn15.xcell10.q)={vdd} v(xmacro.xcolumn15.xcell10.qb)=0 v(xmacro.xcolumn0.xcell11.q)=0 v(xmacro.xcolumn0.xcell11.qb)={vdd} v(xmacro.xcolumn1.xcell11.q)=0
-+ v(xmacro.xcolumn1.xcell11.qb)={vdd} v(xmacro.xcolumn2.xcell11.q)=0 v(xmacro.xcolumn2.xcell11.qb)={vdd} v(xmacro.xcolumn3.xcell11.q)=0 v(xmacro.xcolumn3.xcell11.qb)={vdd} v(xmacro.xcolumn4.xcell11.q)=0
-+ v(xmacro.xcolumn4.xcell11.qb)={vdd} v(xmacro.xcolumn5.xcell11.q)=0 v(xmacro.xcolumn5.xcell11.qb)={vdd} v(xmacro.xcolumn6.xcell11.q)={vdd} v(xmacro.xcolumn6.xcell11.qb)=0 v(xmacro.xcolumn7.xcell11.q)=0
-+ v(xmacro.xcolumn7.xcell11.qb)={vdd} v(xmacro.xcolumn8.xcell11.q)=0 v(xmacro.xcolumn8.xcell11.qb)={vdd} v(xmacro.xcolumn9.xcell11.q)=0 v(xmacro.xcolumn9.xcell11.qb)={vdd} v(xmacro.xcolumn10.xcell11.q)={vdd}
-+ v(xmacro.xcolumn10.xcell11.qb)=0 v(xmacro.xcolumn11.xcell11.q)={vdd} v(xmacro.xcolumn11.xcell11.qb)=0 v(xmacro.xcolumn12.xcell11.q)=0 v(xmacro.xcolumn12.xcell11.qb)={vdd} v(xmacro.xcolumn13.xcell11.q)={vdd}
-+ v(xmacro.xcolumn13.xcell11.qb)=0 v(xmacro.xcolumn14.xcell11.q)=0 v(xmacro.xcolumn14.xcell11.qb)={vdd} v(xmacro.xcolumn15.xcell11.q)={vdd} v(xmacro.xcolumn15.xcell11.qb)=0 v(xmacro.xcolumn0.xcell12.q)={vdd}
-+ v(xmacro.xcolumn0.xcell12.qb)=0 v(xmacro.xcolumn1.xcell12.q)=0 v(xmacro.xcolumn1.xcell12.qb)={vdd} v(xmacro.xcolumn2.xcell12.q)={vdd} v(xmacro.xcolumn2.xcell12.qb)=0 v(xmacro.xcolumn3.xcell12.q)={vdd}
-+ v(xmacro.xcolumn3.xcell12.qb)=0 v(xmacro.xcolumn4.xcell12.q)={vdd} v(xmacro.xcolumn4.xcell12.qb)=0 v(xmacro.xcolumn5.xcell12.q)=0 v(xmacro.xcolumn5.xcell12.qb)={vdd} v(xmacro.xcolumn6.xcell12.q)=0
-+ v(xmacro.xcolumn6.xcell12.qb)={vdd} v(xmacro.xcolumn7.xcell12.q)={vdd} v(xmacro.xcolumn7.xcell12.qb)=0 v(xmacro.xcolumn8.xcell12.q)={vdd} v(xmacro.xcolumn8.xcell12.qb)=0 v(xmacro.xcolumn9.xcell12.q)={vdd}
-+ v(xmacro.xcolumn9.xcell12.qb)=0 v(xmacro.xcolumn10.xcell12.q)={vdd} v(xmacro.xcolumn10.xcell12.qb)=0 v(xmacro.xcolumn11.xcell12.q)={vdd} v(xmacro.xcolumn11.xcell12.qb)=0 v(xmacro.xcolumn12.xcell12.q)={vdd}
-+ v(xmacro.xcolumn12.xcell12.qb)=0 v(xmacro.xcolumn13.xcell12.q)=0 v(xmacro.xcolumn13.xcell12.qb)={vdd} v(xmacro.xcolumn14.xcell12.q)=0 v(xmacro.xcolumn14.xcell12.qb)={vdd} v(xmacro.xcolumn15.xcell12.q)=0
-+ v(xmacro.xcolumn15.xcell12.qb)={vdd} v(xmacro.xcolumn0.xcell13.q)=0 v(xmacro.xcolumn0.xcell13.qb)={vdd} v(xmacro.xcolumn1.xcell13.q)={vdd} v(xmacro.xcolumn1.xcell13.qb)=0 v(xmacro.xcolumn2.xcell13.q)=0
-+ v(xmacro.xcolumn2.xcell13.qb)={vdd} v(xmacro.xcolumn3.xcell13.q)=0 v(xmacro.xcolumn3.xcell13.qb)={vdd} v(xmacro.xcolumn4.xcell13.q)={vdd} v(xmacro.xcolumn4.xcell13.qb)=0 v(xmacro.xcolumn5.xcell13.q)={vdd}
-+ v(xmacro.xcolumn5.xcell13.qb)=0 v(xmacro.xcolumn6.xcell13.q)={vdd} v(xmacro.xcolumn6.xcell13.qb)=0 v(xmacro.xcolumn7.xcell13.q)={vdd} v(xmacro.xcolumn7.xcell13.qb)=0 v(xmacro.xcolumn8.xcell13.q)=0
-+ v(xmacro.xcolumn8.xcell13.qb)={vdd} v(xmacro.xcolumn9.xcell13.q)={vdd} v(xmacro.xcolumn9.xcell13.qb)=0 v(xmacro.xcolumn10.xcell13.q)=0 v(xmacro.xcolumn10.xcell13.qb)={vdd} v(xmacro.xcolumn11.xcell13.q)=0
-+ v(xmacro.xcolumn11.xcell13.qb)={vdd} v(xmacro.xcolumn12.xcell13.q)={vdd} v(xmacro.xcolumn12.xcell13.qb)=0 v(xmacro.xcolumn13.xcell13.q)=0 v(xmacro.xcolumn13.xcell13.qb)={vdd} v(xmacro.xcolumn14.xcell13.q)={vdd}
-+ v(xmacro.xcolumn14.xcell13.qb)=0 v(xmacro.xcolumn15.xcell13.q)=0 v(xmacro.xcolumn15.xcell13.qb)={vdd} v(xmacro.xcolumn0.xcell14.q)=0 v(xmacro.xcolumn0.xcell14.qb)={vdd} v(xmacro.xcolumn1.xcell14.q)={vdd}
-+ v(xmacro.xcolumn1.xcell14.qb)=0 v(xmacro.xcolumn2.xcell14.q)=0 v(xmacro.xcolumn2.xcell14.qb)={vdd} v(xmacro.xcolumn3.xcell14.q)={vdd} v(xmacro.xcolumn3.xcell14.qb)=0 v(xmacro.xcolumn4.xcell14.q)={vdd}
-+ v(xmacro.xcolumn4.xcell14.qb)=0 v(xmacro.xcolumn5.xcell14.q)={vdd} v(xmacro.xcolumn5.xcell14.qb)=0 v(xmacro.xcolumn6.xcell14.q)={vdd} v(xmacro.xcolumn6.xcell14.qb)=0 v(xmacro.xcolumn7.xcell14.q)=0
-+ v(xmacro.xcolumn7.xcell14.qb)={vdd} v(xmacro.xcolumn8.xcell14.q)={vdd} v(xmacro.xcolumn8.xcell14.qb)=0 v(xmacro.xcolumn9.xcell14.q)=0 v(xmacro.xcolumn9.xcell14.qb)={vdd} v(xmacro.xcolumn10.xcell14.q)={vdd}
-+ v(xmacro.xcolumn10.xcell14.qb)=0 v(xmacro.xcolumn11.xcell14.q)=0 v(xmacro.xcolumn11.xcell14.qb)={vdd} v(xmacro.xcolumn12.xcell14.q)={vdd} v(xmacro.xcolumn12.xcell14.qb)=0 v(xmacro.xcolumn13.xcell14.q)={vdd}
-+ v(xmacro.xcolumn13.xcell14.qb)=0 v(xmacro.xcolumn14.xcell14.q)=0 v(xmacro.xcolumn14.xcell14.qb)={vdd} v(xmacro.xcolumn15.xcell14.q)={vdd} v(xmacro.xcolumn15.xcell14.qb)=0 v(xmacro.xcolumn0.xcell15.q)=0
-+ v(xmacro.xcolumn0.xcell15.qb)={vdd} v(xmacro.xcolumn1.xcell15.q)=0 v(xmacro.xcolumn1.xcell15.qb)={vdd} v(xmacro.xcolumn2.xcell15.q)=0 v(xmacro.xcolumn2.xcell15.qb)={vdd} v(xmacro.xcolumn3.xcell15.q)={vdd}
-+ v(xmacro.xcolumn3.xcell15.qb)=0 v(xmacro.xcolumn4.xcell15.q)={vdd} v(xmacro.xcolumn4.xcell15.qb)=0 v(xmacro.xcolumn5.xcell15.q)=0 v(xmacro.xcolumn5.xcell15.qb)={vdd} v(xmacro.xcolumn6.xcell15.q)={vdd}
-+ v(xmacro.xcolumn6.xcell15.qb)=0 v(xmacro.xcolumn7.xcell15.q)={vdd} v(xmacro.xcolumn7.xcell15.qb)=0 v(xmacro.xcolumn8.xcell15.q)={vdd} v(xmacro.xcolumn8.xcell15.qb)=0 v(xmacro.xcolumn9.xcell15.q)=0
-+ v(xmacro.xcolumn9.xcell15.qb)={vdd} v(xmacro.xcolumn10.xcell15.q)={vdd} v(xmacro.xcolumn10.xcell15.qb)=0 v(xmacro.xcolumn11.xcell15.q)={vdd} v(xmacro.xcolumn11.xcell15.qb)=0 v(xmacro.xcolumn12.xcell15.q)={vdd}
-+ v(xmacro.xcolumn12.xcell15.qb)=0 v(xmacro.xcolumn13.xcell15.q)={vdd} v(xmacro.xcolumn13.xcell15.qb)=0 v(xmacro.xcolumn14.xcell15.q)=0 v(xmacro.xcolumn14.xcell15.qb)={vdd} v(xmacro.xcolumn15.xcell15.q)={vdd}
-+ v(xmacro.xcolumn15.xcell15.qb)=0
+.include benches/array_preset.inc
+.ic v(xmacro.vddp)=0 v(xmacro.xheader.slp)={vdd} v(xmacro.xheader.pdci)={vdd}
 
 .control
 tran 100p 20n

@@ -5,48 +5,7 @@
 .include spice/sram_column.spice
 .include spice/sram16x16.spice
 
-* supply through 1 ohm; the capture flip-flops have their own supply
-vsupply vsup 0 {vdd}
-rsupply vsup vdd 1
-vground vss 0 0
-vload vdd_load 0 {vdd}
-
-* macro
-xmacro clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd vdd vss sram16x16
-
-* Q loads: a kit flip-flop data input and 10 fF of wire
-xcapture0 qff0 0 q0 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q0 q0 vss 10f
-xcapture1 qff1 0 q1 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q1 q1 vss 10f
-xcapture2 qff2 0 q2 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q2 q2 vss 10f
-xcapture3 qff3 0 q3 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q3 q3 vss 10f
-xcapture4 qff4 0 q4 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q4 q4 vss 10f
-xcapture5 qff5 0 q5 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q5 q5 vss 10f
-xcapture6 qff6 0 q6 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q6 q6 vss 10f
-xcapture7 qff7 0 q7 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q7 q7 vss 10f
-xcapture8 qff8 0 q8 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q8 q8 vss 10f
-xcapture9 qff9 0 q9 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q9 q9 vss 10f
-xcapture10 qff10 0 q10 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q10 q10 vss 10f
-xcapture11 qff11 0 q11 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q11 q11 vss 10f
-xcapture12 qff12 0 q12 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q12 q12 vss 10f
-xcapture13 qff13 0 q13 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q13 q13 vss 10f
-xcapture14 qff14 0 q14 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q14 q14 vss 10f
-xcapture15 qff15 0 q15 vdd_load vdd_load vss sg13g2_dfrbpq_1
-cwire_q15 q15 vss 10f
+.include benches/macro_dut.inc
 
 * inputs through 100 ohm, changed at the falling clock edge
 vclk clk_s 0 pwl(0 0 2n 0 2.08n {vdd} 7n {vdd} 7.08n 0 12n 0 12.08n {vdd} 17n {vdd} 17.08n 0 22n 0 22.08n {vdd} 27n {vdd} 27.08n 0 32n 0 32.08n {vdd} 37n {vdd} 37.08n 0 42n 0 42.08n {vdd} 47n {vdd} 47.08n 0 52n 0 52.08n {vdd} 57n {vdd} 57.08n 0 62n 0 62.08n {vdd} 67n {vdd} 67.08n 0 72n 0 72.08n {vdd} 77n {vdd} 77.08n 0 82n 0 82.08n {vdd} 87n {vdd} 87.08n 0 92n 0 92.08n {vdd} 97n {vdd} 97.08n 0 102n 0 102.08n {vdd} 107n {vdd} 107.08n 0 112n 0 112.08n {vdd} 117n {vdd} 117.08n 0 122n 0 122.08n {vdd} 127n {vdd} 127.08n 0 132n 0 132.08n {vdd} 137n {vdd} 137.08n 0 142n 0 142.08n {vdd} 147n {vdd} 147.08n 0 152n 0 152.08n {vdd} 157n {vdd} 157.08n 0 162n 0 162.08n {vdd} 167n {vdd} 167.08n 0 172n 0 172.08n {vdd} 177n {vdd} 177.08n 0 182n 0 182.08n {vdd} 187n {vdd} 187.08n 0 192n 0 192.08n {vdd} 197n {vdd} 197.08n 0 202n 0 202.08n {vdd} 207n {vdd} 207.08n 0 212n 0 212.08n {vdd} 217n {vdd} 217.08n 0 222n 0 222.08n {vdd} 227n {vdd} 227.08n 0 232n 0 232.08n {vdd} 237n {vdd} 237.08n 0 242n 0 242.08n {vdd} 247n {vdd} 247.08n 0 252n 0 252.08n {vdd} 257n {vdd} 257.08n 0 262n 0 262.08n {vdd} 267n {vdd} 267.08n 0 272n 0 272.08n {vdd} 277n {vdd} 277.08n 0 282n 0 282.08n {vdd} 287n {vdd} 287.08n 0 292n 0 292.08n {vdd} 297n {vdd} 297.08n 0 302n 0 302.08n {vdd} 307n {vdd} 307.08n 0 312n 0 312.08n {vdd} 317n {vdd} 317.08n 0)
@@ -65,137 +24,48 @@ va2 a2_s 0 pwl(0 0 67n 0 67.08n {vdd} 77n {vdd} 77.08n 0 87n 0 87.08n {vdd} 147n
 ra2 a2_s a2 100
 va3 a3_s 0 pwl(0 0 147n 0 147.08n {vdd} 157n {vdd} 157.08n 0 167n 0 167.08n {vdd})
 ra3 a3_s a3 100
-vd0 d0_s 0 pwl(0 0 7n 0 7.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd})
+vd0 d0_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd})
 rd0 d0_s d0 100
-vd1 d1_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 127n {vdd} 127.08n 0 167n 0 167.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0)
+vd1 d1_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0)
 rd1 d1_s d1 100
-vd2 d2_s 0 pwl(0 0 7n 0 7.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd})
+vd2 d2_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd})
 rd2 d2_s d2 100
-vd3 d3_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 67n 0 67.08n {vdd} 87n {vdd} 87.08n 0 107n 0 107.08n {vdd} 147n {vdd} 147.08n 0 167n 0 167.08n {vdd} 187n {vdd} 187.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0 267n 0 267.08n {vdd})
+vd3 d3_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 147n 0 147.08n {vdd} 187n {vdd} 187.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0 267n 0 267.08n {vdd})
 rd3 d3_s d3 100
-vd4 d4_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 67n 0 67.08n {vdd} 167n {vdd} 167.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0)
+vd4 d4_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0)
 rd4 d4_s d4 100
-vd5 d5_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 127n 0 127.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0)
+vd5 d5_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0)
 rd5 d5_s d5 100
-vd6 d6_s 0 pwl(0 0 7n 0 7.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 167n {vdd} 167.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0)
+vd6 d6_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0)
 rd6 d6_s d6 100
-vd7 d7_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 67n 0 67.08n {vdd} 87n {vdd} 87.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 167n 0 167.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 267n {vdd} 267.08n 0 287n 0 287.08n {vdd})
+vd7 d7_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 267n {vdd} 267.08n 0 287n 0 287.08n {vdd})
 rd7 d7_s d7 100
-vd8 d8_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 67n 0 67.08n {vdd} 167n {vdd} 167.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
+vd8 d8_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
 rd8 d8_s d8 100
-vd9 d9_s 0 pwl(0 {vdd} 27n {vdd} 27.08n 0 67n 0 67.08n {vdd} 87n {vdd} 87.08n 0 107n 0 107.08n {vdd} 147n {vdd} 147.08n 0 167n 0 167.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 267n {vdd} 267.08n 0)
+vd9 d9_s 0 pwl(0 {vdd} 27n {vdd} 27.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 267n {vdd} 267.08n 0)
 rd9 d9_s d9 100
-vd10 d10_s 0 pwl(0 {vdd} 7n {vdd} 7.08n 0 27n 0 27.08n {vdd} 87n {vdd} 87.08n 0 107n 0 107.08n {vdd} 167n {vdd} 167.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
+vd10 d10_s 0 pwl(0 {vdd} 7n {vdd} 7.08n 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
 rd10 d10_s d10 100
-vd11 d11_s 0 pwl(0 0 27n 0 27.08n {vdd} 67n {vdd} 67.08n 0 107n 0 107.08n {vdd} 147n {vdd} 147.08n 0 167n 0 167.08n {vdd} 247n {vdd} 247.08n 0 287n 0 287.08n {vdd})
+vd11 d11_s 0 pwl(0 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 247n {vdd} 247.08n 0 287n 0 287.08n {vdd})
 rd11 d11_s d11 100
-vd12 d12_s 0 pwl(0 0 7n 0 7.08n {vdd} 87n {vdd} 87.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0)
+vd12 d12_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 147n 0 147.08n {vdd} 227n {vdd} 227.08n 0)
 rd12 d12_s d12 100
-vd13 d13_s 0 pwl(0 {vdd} 27n {vdd} 27.08n 0 67n 0 67.08n {vdd} 107n {vdd} 107.08n 0 167n 0 167.08n {vdd} 227n {vdd} 227.08n 0 267n 0 267.08n {vdd})
+vd13 d13_s 0 pwl(0 {vdd} 27n {vdd} 27.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0 267n 0 267.08n {vdd})
 rd13 d13_s d13 100
-vd14 d14_s 0 pwl(0 {vdd} 7n {vdd} 7.08n 0 27n 0 27.08n {vdd} 87n {vdd} 87.08n 0 107n 0 107.08n {vdd} 167n {vdd} 167.08n 0 187n 0 187.08n {vdd} 247n {vdd} 247.08n 0 267n 0 267.08n {vdd})
+vd14 d14_s 0 pwl(0 {vdd} 7n {vdd} 7.08n 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 247n {vdd} 247.08n 0 267n 0 267.08n {vdd})
 rd14 d14_s d14 100
-vd15 d15_s 0 pwl(0 0 27n 0 27.08n {vdd} 67n {vdd} 67.08n 0 107n 0 107.08n {vdd} 147n {vdd} 147.08n 0 167n 0 167.08n {vdd} 227n {vdd} 227.08n 0 267n 0 267.08n {vdd})
+vd15 d15_s 0 pwl(0 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 147n 0 147.08n {vdd} 227n {vdd} 227.08n 0 267n 0 267.08n {vdd})
 rd15 d15_s d15 100
 
 * preset: awake and idle, array loaded
-.ic v(xmacro.xheader.slp)=0 v(xmacro.xheader.pdci)=0 v(xmacro.xctrl.acti)=0 v(xmacro.wlen)=0 v(xmacro.xtiming.fired)=0 v(xmacro.xcolumn0.xlatch.store)=0
-+ v(xmacro.xcolumn0.xlatch.storeb)={vdd} v(xmacro.xcolumn1.xlatch.store)=0 v(xmacro.xcolumn1.xlatch.storeb)={vdd} v(xmacro.xcolumn2.xlatch.store)=0 v(xmacro.xcolumn2.xlatch.storeb)={vdd} v(xmacro.xcolumn3.xlatch.store)=0
-+ v(xmacro.xcolumn3.xlatch.storeb)={vdd} v(xmacro.xcolumn4.xlatch.store)=0 v(xmacro.xcolumn4.xlatch.storeb)={vdd} v(xmacro.xcolumn5.xlatch.store)=0 v(xmacro.xcolumn5.xlatch.storeb)={vdd} v(xmacro.xcolumn6.xlatch.store)=0
-+ v(xmacro.xcolumn6.xlatch.storeb)={vdd} v(xmacro.xcolumn7.xlatch.store)=0 v(xmacro.xcolumn7.xlatch.storeb)={vdd} v(xmacro.xcolumn8.xlatch.store)=0 v(xmacro.xcolumn8.xlatch.storeb)={vdd} v(xmacro.xcolumn9.xlatch.store)=0
-+ v(xmacro.xcolumn9.xlatch.storeb)={vdd} v(xmacro.xcolumn10.xlatch.store)=0 v(xmacro.xcolumn10.xlatch.storeb)={vdd} v(xmacro.xcolumn11.xlatch.store)=0 v(xmacro.xcolumn11.xlatch.storeb)={vdd} v(xmacro.xcolumn12.xlatch.store)=0
-+ v(xmacro.xcolumn12.xlatch.storeb)={vdd} v(xmacro.xcolumn13.xlatch.store)=0 v(xmacro.xcolumn13.xlatch.storeb)={vdd} v(xmacro.xcolumn14.xlatch.store)=0 v(xmacro.xcolumn14.xlatch.storeb)={vdd} v(xmacro.xcolumn15.xlatch.store)=0
-+ v(xmacro.xcolumn15.xlatch.storeb)={vdd} v(xmacro.xdummy_c0.q)=0 v(xmacro.xdummy_c0.qb)={vdd} v(xmacro.xdummy_c1.q)=0 v(xmacro.xdummy_c1.qb)={vdd} v(xmacro.xdummy_c2.q)=0
-+ v(xmacro.xdummy_c2.qb)={vdd} v(xmacro.xdummy_c3.q)=0 v(xmacro.xdummy_c3.qb)={vdd} v(xmacro.xdummy_c4.q)=0 v(xmacro.xdummy_c4.qb)={vdd} v(xmacro.xdummy_c5.q)=0
-+ v(xmacro.xdummy_c5.qb)={vdd} v(xmacro.xdummy_c6.q)=0 v(xmacro.xdummy_c6.qb)={vdd} v(xmacro.xdummy_c7.q)=0 v(xmacro.xdummy_c7.qb)={vdd} v(xmacro.xdummy_c8.q)=0
-+ v(xmacro.xdummy_c8.qb)={vdd} v(xmacro.xdummy_c9.q)=0 v(xmacro.xdummy_c9.qb)={vdd} v(xmacro.xdummy_c10.q)=0 v(xmacro.xdummy_c10.qb)={vdd} v(xmacro.xdummy_c11.q)=0
-+ v(xmacro.xdummy_c11.qb)={vdd} v(xmacro.xdummy_c12.q)=0 v(xmacro.xdummy_c12.qb)={vdd} v(xmacro.xdummy_c13.q)=0 v(xmacro.xdummy_c13.qb)={vdd} v(xmacro.xdummy_c14.q)=0
-+ v(xmacro.xdummy_c14.qb)={vdd} v(xmacro.xdummy_c15.q)=0 v(xmacro.xdummy_c15.qb)={vdd} v(xmacro.xcolumn0.xcell0.q)={vdd} v(xmacro.xcolumn0.xcell0.qb)=0 v(xmacro.xcolumn1.xcell0.q)=0
-+ v(xmacro.xcolumn1.xcell0.qb)={vdd} v(xmacro.xcolumn2.xcell0.q)={vdd} v(xmacro.xcolumn2.xcell0.qb)=0 v(xmacro.xcolumn3.xcell0.q)=0 v(xmacro.xcolumn3.xcell0.qb)={vdd} v(xmacro.xcolumn4.xcell0.q)={vdd}
-+ v(xmacro.xcolumn4.xcell0.qb)=0 v(xmacro.xcolumn5.xcell0.q)=0 v(xmacro.xcolumn5.xcell0.qb)={vdd} v(xmacro.xcolumn6.xcell0.q)={vdd} v(xmacro.xcolumn6.xcell0.qb)=0 v(xmacro.xcolumn7.xcell0.q)=0
-+ v(xmacro.xcolumn7.xcell0.qb)={vdd} v(xmacro.xcolumn8.xcell0.q)={vdd} v(xmacro.xcolumn8.xcell0.qb)=0 v(xmacro.xcolumn9.xcell0.q)={vdd} v(xmacro.xcolumn9.xcell0.qb)=0 v(xmacro.xcolumn10.xcell0.q)=0
-+ v(xmacro.xcolumn10.xcell0.qb)={vdd} v(xmacro.xcolumn11.xcell0.q)=0 v(xmacro.xcolumn11.xcell0.qb)={vdd} v(xmacro.xcolumn12.xcell0.q)={vdd} v(xmacro.xcolumn12.xcell0.qb)=0 v(xmacro.xcolumn13.xcell0.q)={vdd}
-+ v(xmacro.xcolumn13.xcell0.qb)=0 v(xmacro.xcolumn14.xcell0.q)=0 v(xmacro.xcolumn14.xcell0.qb)={vdd} v(xmacro.xcolumn15.xcell0.q)=0 v(xmacro.xcolumn15.xcell0.qb)={vdd} v(xmacro.xcolumn0.xcell1.q)=0
-+ v(xmacro.xcolumn0.xcell1.qb)={vdd} v(xmacro.xcolumn1.xcell1.q)={vdd} v(xmacro.xcolumn1.xcell1.qb)=0 v(xmacro.xcolumn2.xcell1.q)=0 v(xmacro.xcolumn2.xcell1.qb)={vdd} v(xmacro.xcolumn3.xcell1.q)={vdd}
-+ v(xmacro.xcolumn3.xcell1.qb)=0 v(xmacro.xcolumn4.xcell1.q)=0 v(xmacro.xcolumn4.xcell1.qb)={vdd} v(xmacro.xcolumn5.xcell1.q)={vdd} v(xmacro.xcolumn5.xcell1.qb)=0 v(xmacro.xcolumn6.xcell1.q)=0
-+ v(xmacro.xcolumn6.xcell1.qb)={vdd} v(xmacro.xcolumn7.xcell1.q)={vdd} v(xmacro.xcolumn7.xcell1.qb)=0 v(xmacro.xcolumn8.xcell1.q)=0 v(xmacro.xcolumn8.xcell1.qb)={vdd} v(xmacro.xcolumn9.xcell1.q)={vdd}
-+ v(xmacro.xcolumn9.xcell1.qb)=0 v(xmacro.xcolumn10.xcell1.q)={vdd} v(xmacro.xcolumn10.xcell1.qb)=0 v(xmacro.xcolumn11.xcell1.q)=0 v(xmacro.xcolumn11.xcell1.qb)={vdd} v(xmacro.xcolumn12.xcell1.q)=0
-+ v(xmacro.xcolumn12.xcell1.qb)={vdd} v(xmacro.xcolumn13.xcell1.q)={vdd} v(xmacro.xcolumn13.xcell1.qb)=0 v(xmacro.xcolumn14.xcell1.q)={vdd} v(xmacro.xcolumn14.xcell1.qb)=0 v(xmacro.xcolumn15.xcell1.q)=0
-+ v(xmacro.xcolumn15.xcell1.qb)={vdd} v(xmacro.xcolumn0.xcell2.q)=0 v(xmacro.xcolumn0.xcell2.qb)={vdd} v(xmacro.xcolumn1.xcell2.q)={vdd} v(xmacro.xcolumn1.xcell2.qb)=0 v(xmacro.xcolumn2.xcell2.q)=0
-+ v(xmacro.xcolumn2.xcell2.qb)={vdd} v(xmacro.xcolumn3.xcell2.q)=0 v(xmacro.xcolumn3.xcell2.qb)={vdd} v(xmacro.xcolumn4.xcell2.q)={vdd} v(xmacro.xcolumn4.xcell2.qb)=0 v(xmacro.xcolumn5.xcell2.q)={vdd}
-+ v(xmacro.xcolumn5.xcell2.qb)=0 v(xmacro.xcolumn6.xcell2.q)=0 v(xmacro.xcolumn6.xcell2.qb)={vdd} v(xmacro.xcolumn7.xcell2.q)=0 v(xmacro.xcolumn7.xcell2.qb)={vdd} v(xmacro.xcolumn8.xcell2.q)={vdd}
-+ v(xmacro.xcolumn8.xcell2.qb)=0 v(xmacro.xcolumn9.xcell2.q)=0 v(xmacro.xcolumn9.xcell2.qb)={vdd} v(xmacro.xcolumn10.xcell2.q)=0 v(xmacro.xcolumn10.xcell2.qb)={vdd} v(xmacro.xcolumn11.xcell2.q)={vdd}
-+ v(xmacro.xcolumn11.xcell2.qb)=0 v(xmacro.xcolumn12.xcell2.q)=0 v(xmacro.xcolumn12.xcell2.qb)={vdd} v(xmacro.xcolumn13.xcell2.q)=0 v(xmacro.xcolumn13.xcell2.qb)={vdd} v(xmacro.xcolumn14.xcell2.q)=0
-+ v(xmacro.xcolumn14.xcell2.qb)={vdd} v(xmacro.xcolumn15.xcell2.q)={vdd} v(xmacro.xcolumn15.xcell2.qb)=0 v(xmacro.xcolumn0.xcell3.q)=0 v(xmacro.xcolumn0.xcell3.qb)={vdd} v(xmacro.xcolumn1.xcell3.q)=0
-+ v(xmacro.xcolumn1.xcell3.qb)={vdd} v(xmacro.xcolumn2.xcell3.q)=0 v(xmacro.xcolumn2.xcell3.qb)={vdd} v(xmacro.xcolumn3.xcell3.q)=0 v(xmacro.xcolumn3.xcell3.qb)={vdd} v(xmacro.xcolumn4.xcell3.q)={vdd}
-+ v(xmacro.xcolumn4.xcell3.qb)=0 v(xmacro.xcolumn5.xcell3.q)=0 v(xmacro.xcolumn5.xcell3.qb)={vdd} v(xmacro.xcolumn6.xcell3.q)=0 v(xmacro.xcolumn6.xcell3.qb)={vdd} v(xmacro.xcolumn7.xcell3.q)=0
-+ v(xmacro.xcolumn7.xcell3.qb)={vdd} v(xmacro.xcolumn8.xcell3.q)={vdd} v(xmacro.xcolumn8.xcell3.qb)=0 v(xmacro.xcolumn9.xcell3.q)=0 v(xmacro.xcolumn9.xcell3.qb)={vdd} v(xmacro.xcolumn10.xcell3.q)=0
-+ v(xmacro.xcolumn10.xcell3.qb)={vdd} v(xmacro.xcolumn11.xcell3.q)={vdd} v(xmacro.xcolumn11.xcell3.qb)=0 v(xmacro.xcolumn12.xcell3.q)=0 v(xmacro.xcolumn12.xcell3.qb)={vdd} v(xmacro.xcolumn13.xcell3.q)=0
-+ v(xmacro.xcolumn13.xcell3.qb)={vdd} v(xmacro.xcolumn14.xcell3.q)=0 v(xmacro.xcolumn14.xcell3.qb)={vdd} v(xmacro.xcolumn15.xcell3.q)={vdd} v(xmacro.xcolumn15.xcell3.qb)=0 v(xmacro.xcolumn0.xcell4.q)={vdd}
-+ v(xmacro.xcolumn0.xcell4.qb)=0 v(xmacro.xcolumn1.xcell4.q)=0 v(xmacro.xcolumn1.xcell4.qb)={vdd} v(xmacro.xcolumn2.xcell4.q)={vdd} v(xmacro.xcolumn2.xcell4.qb)=0 v(xmacro.xcolumn3.xcell4.q)={vdd}
-+ v(xmacro.xcolumn3.xcell4.qb)=0 v(xmacro.xcolumn4.xcell4.q)=0 v(xmacro.xcolumn4.xcell4.qb)={vdd} v(xmacro.xcolumn5.xcell4.q)=0 v(xmacro.xcolumn5.xcell4.qb)={vdd} v(xmacro.xcolumn6.xcell4.q)={vdd}
-+ v(xmacro.xcolumn6.xcell4.qb)=0 v(xmacro.xcolumn7.xcell4.q)={vdd} v(xmacro.xcolumn7.xcell4.qb)=0 v(xmacro.xcolumn8.xcell4.q)=0 v(xmacro.xcolumn8.xcell4.qb)={vdd} v(xmacro.xcolumn9.xcell4.q)={vdd}
-+ v(xmacro.xcolumn9.xcell4.qb)=0 v(xmacro.xcolumn10.xcell4.q)=0 v(xmacro.xcolumn10.xcell4.qb)={vdd} v(xmacro.xcolumn11.xcell4.q)=0 v(xmacro.xcolumn11.xcell4.qb)={vdd} v(xmacro.xcolumn12.xcell4.q)=0
-+ v(xmacro.xcolumn12.xcell4.qb)={vdd} v(xmacro.xcolumn13.xcell4.q)={vdd} v(xmacro.xcolumn13.xcell4.qb)=0 v(xmacro.xcolumn14.xcell4.q)=0 v(xmacro.xcolumn14.xcell4.qb)={vdd} v(xmacro.xcolumn15.xcell4.q)=0
-+ v(xmacro.xcolumn15.xcell4.qb)={vdd} v(xmacro.xcolumn0.xcell5.q)=0 v(xmacro.xcolumn0.xcell5.qb)={vdd} v(xmacro.xcolumn1.xcell5.q)={vdd} v(xmacro.xcolumn1.xcell5.qb)=0 v(xmacro.xcolumn2.xcell5.q)=0
-+ v(xmacro.xcolumn2.xcell5.qb)={vdd} v(xmacro.xcolumn3.xcell5.q)=0 v(xmacro.xcolumn3.xcell5.qb)={vdd} v(xmacro.xcolumn4.xcell5.q)=0 v(xmacro.xcolumn4.xcell5.qb)={vdd} v(xmacro.xcolumn5.xcell5.q)=0
-+ v(xmacro.xcolumn5.xcell5.qb)={vdd} v(xmacro.xcolumn6.xcell5.q)=0 v(xmacro.xcolumn6.xcell5.qb)={vdd} v(xmacro.xcolumn7.xcell5.q)=0 v(xmacro.xcolumn7.xcell5.qb)={vdd} v(xmacro.xcolumn8.xcell5.q)=0
-+ v(xmacro.xcolumn8.xcell5.qb)={vdd} v(xmacro.xcolumn9.xcell5.q)=0 v(xmacro.xcolumn9.xcell5.qb)={vdd} v(xmacro.xcolumn10.xcell5.q)={vdd} v(xmacro.xcolumn10.xcell5.qb)=0 v(xmacro.xcolumn11.xcell5.q)=0
-+ v(xmacro.xcolumn11.xcell5.qb)={vdd} v(xmacro.xcolumn12.xcell5.q)={vdd} v(xmacro.xcolumn12.xcell5.qb)=0 v(xmacro.xcolumn13.xcell5.q)={vdd} v(xmacro.xcolumn13.xcell5.qb)=0 v(xmacro.xcolumn14.xcell5.q)={vdd}
-+ v(xmacro.xcolumn14.xcell5.qb)=0 v(xmacro.xcolumn15.xcell5.q)=0 v(xmacro.xcolumn15.xcell5.qb)={vdd} v(xmacro.xcolumn0.xcell6.q)=0 v(xmacro.xcolumn0.xcell6.qb)={vdd} v(xmacro.xcolumn1.xcell6.q)={vdd}
-+ v(xmacro.xcolumn1.xcell6.qb)=0 v(xmacro.xcolumn2.xcell6.q)=0 v(xmacro.xcolumn2.xcell6.qb)={vdd} v(xmacro.xcolumn3.xcell6.q)={vdd} v(xmacro.xcolumn3.xcell6.qb)=0 v(xmacro.xcolumn4.xcell6.q)=0
-+ v(xmacro.xcolumn4.xcell6.qb)={vdd} v(xmacro.xcolumn5.xcell6.q)=0 v(xmacro.xcolumn5.xcell6.qb)={vdd} v(xmacro.xcolumn6.xcell6.q)={vdd} v(xmacro.xcolumn6.xcell6.qb)=0 v(xmacro.xcolumn7.xcell6.q)=0
-+ v(xmacro.xcolumn7.xcell6.qb)={vdd} v(xmacro.xcolumn8.xcell6.q)=0 v(xmacro.xcolumn8.xcell6.qb)={vdd} v(xmacro.xcolumn9.xcell6.q)={vdd} v(xmacro.xcolumn9.xcell6.qb)=0 v(xmacro.xcolumn10.xcell6.q)=0
-+ v(xmacro.xcolumn10.xcell6.qb)={vdd} v(xmacro.xcolumn11.xcell6.q)={vdd} v(xmacro.xcolumn11.xcell6.qb)=0 v(xmacro.xcolumn12.xcell6.q)={vdd} v(xmacro.xcolumn12.xcell6.qb)=0 v(xmacro.xcolumn13.xcell6.q)=0
-+ v(xmacro.xcolumn13.xcell6.qb)={vdd} v(xmacro.xcolumn14.xcell6.q)=0 v(xmacro.xcolumn14.xcell6.qb)={vdd} v(xmacro.xcolumn15.xcell6.q)={vdd} v(xmacro.xcolumn15.xcell6.qb)=0 v(xmacro.xcolumn0.xcell7.q)=0
-+ v(xmacro.xcolumn0.xcell7.qb)={vdd} v(xmacro.xcolumn1.xcell7.q)=0 v(xmacro.xcolumn1.xcell7.qb)={vdd} v(xmacro.xcolumn2.xcell7.q)=0 v(xmacro.xcolumn2.xcell7.qb)={vdd} v(xmacro.xcolumn3.xcell7.q)={vdd}
-+ v(xmacro.xcolumn3.xcell7.qb)=0 v(xmacro.xcolumn4.xcell7.q)=0 v(xmacro.xcolumn4.xcell7.qb)={vdd} v(xmacro.xcolumn5.xcell7.q)={vdd} v(xmacro.xcolumn5.xcell7.qb)=0 v(xmacro.xcolumn6.xcell7.q)=0
-+ v(xmacro.xcolumn6.xcell7.qb)={vdd} v(xmacro.xcolumn7.xcell7.q)={vdd} v(xmacro.xcolumn7.xcell7.qb)=0 v(xmacro.xcolumn8.xcell7.q)=0 v(xmacro.xcolumn8.xcell7.qb)={vdd} v(xmacro.xcolumn9.xcell7.q)={vdd}
-+ v(xmacro.xcolumn9.xcell7.qb)=0 v(xmacro.xcolumn10.xcell7.q)=0 v(xmacro.xcolumn10.xcell7.qb)={vdd} v(xmacro.xcolumn11.xcell7.q)={vdd} v(xmacro.xcolumn11.xcell7.qb)=0 v(xmacro.xcolumn12.xcell7.q)={vdd}
-+ v(xmacro.xcolumn12.xcell7.qb)=0 v(xmacro.xcolumn13.xcell7.q)=0 v(xmacro.xcolumn13.xcell7.qb)={vdd} v(xmacro.xcolumn14.xcell7.q)=0 v(xmacro.xcolumn14.xcell7.qb)={vdd} v(xmacro.xcolumn15.xcell7.q)={vdd}
-+ v(xmacro.xcolumn15.xcell7.qb)=0 v(xmacro.xcolumn0.xcell8.q)={vdd} v(xmacro.xcolumn0.xcell8.qb)=0 v(xmacro.xcolumn1.xcell8.q)=0 v(xmacro.xcolumn1.xcell8.qb)={vdd} v(xmacro.xcolumn2.xcell8.q)={vdd}
-+ v(xmacro.xcolumn2.xcell8.qb)=0 v(xmacro.xcolumn3.xcell8.q)=0 v(xmacro.xcolumn3.xcell8.qb)={vdd} v(xmacro.xcolumn4.xcell8.q)=0 v(xmacro.xcolumn4.xcell8.qb)={vdd} v(xmacro.xcolumn5.xcell8.q)={vdd}
-+ v(xmacro.xcolumn5.xcell8.qb)=0 v(xmacro.xcolumn6.xcell8.q)=0 v(xmacro.xcolumn6.xcell8.qb)={vdd} v(xmacro.xcolumn7.xcell8.q)=0 v(xmacro.xcolumn7.xcell8.qb)={vdd} v(xmacro.xcolumn8.xcell8.q)=0
-+ v(xmacro.xcolumn8.xcell8.qb)={vdd} v(xmacro.xcolumn9.xcell8.q)=0 v(xmacro.xcolumn9.xcell8.qb)={vdd} v(xmacro.xcolumn10.xcell8.q)=0 v(xmacro.xcolumn10.xcell8.qb)={vdd} v(xmacro.xcolumn11.xcell8.q)=0
-+ v(xmacro.xcolumn11.xcell8.qb)={vdd} v(xmacro.xcolumn12.xcell8.q)={vdd} v(xmacro.xcolumn12.xcell8.qb)=0 v(xmacro.xcolumn13.xcell8.q)=0 v(xmacro.xcolumn13.xcell8.qb)={vdd} v(xmacro.xcolumn14.xcell8.q)=0
-+ v(xmacro.xcolumn14.xcell8.qb)={vdd} v(xmacro.xcolumn15.xcell8.q)=0 v(xmacro.xcolumn15.xcell8.qb)={vdd} v(xmacro.xcolumn0.xcell9.q)={vdd} v(xmacro.xcolumn0.xcell9.qb)=0 v(xmacro.xcolumn1.xcell9.q)={vdd}
-+ v(xmacro.xcolumn1.xcell9.qb)=0 v(xmacro.xcolumn2.xcell9.q)={vdd} v(xmacro.xcolumn2.xcell9.qb)=0 v(xmacro.xcolumn3.xcell9.q)={vdd} v(xmacro.xcolumn3.xcell9.qb)=0 v(xmacro.xcolumn4.xcell9.q)={vdd}
-+ v(xmacro.xcolumn4.xcell9.qb)=0 v(xmacro.xcolumn5.xcell9.q)={vdd} v(xmacro.xcolumn5.xcell9.qb)=0 v(xmacro.xcolumn6.xcell9.q)={vdd} v(xmacro.xcolumn6.xcell9.qb)=0 v(xmacro.xcolumn7.xcell9.q)={vdd}
-+ v(xmacro.xcolumn7.xcell9.qb)=0 v(xmacro.xcolumn8.xcell9.q)={vdd} v(xmacro.xcolumn8.xcell9.qb)=0 v(xmacro.xcolumn9.xcell9.q)={vdd} v(xmacro.xcolumn9.xcell9.qb)=0 v(xmacro.xcolumn10.xcell9.q)={vdd}
-+ v(xmacro.xcolumn10.xcell9.qb)=0 v(xmacro.xcolumn11.xcell9.q)={vdd} v(xmacro.xcolumn11.xcell9.qb)=0 v(xmacro.xcolumn12.xcell9.q)={vdd} v(xmacro.xcolumn12.xcell9.qb)=0 v(xmacro.xcolumn13.xcell9.q)={vdd}
-+ v(xmacro.xcolumn13.xcell9.qb)=0 v(xmacro.xcolumn14.xcell9.q)={vdd} v(xmacro.xcolumn14.xcell9.qb)=0 v(xmacro.xcolumn15.xcell9.q)={vdd} v(xmacro.xcolumn15.xcell9.qb)=0 v(xmacro.xcolumn0.xcell10.q)=0
-+ v(xmacro.xcolumn0.xcell10.qb)={vdd} v(xmacro.xcolumn1.xcell10.q)={vdd} v(xmacro.xcolumn1.xcell10.qb)=0 v(xmacro.xcolumn2.xcell10.q)=0 v(xmacro.xcolumn2.xcell10.qb)={vdd} v(xmacro.xcolumn3.xcell10.q)=0
-+ v(xmacro.xcolumn3.xcell10.qb)={vdd} v(xmacro.xcolumn4.xcell10.q)=0 v(xmacro.xcolumn4.xcell10.qb)={vdd} v(xmacro.xcolumn5.xcell10.q)={vdd} v(xmacro.xcolumn5.xcell10.qb)=0 v(xmacro.xcolumn6.xcell10.q)={vdd}
-+ v(xmacro.xcolumn6.xcell10.qb)=0 v(xmacro.xcolumn7.xcell10.q)={vdd} v(xmacro.xcolumn7.xcell10.qb)=0 v(xmacro.xcolumn8.xcell10.q)={vdd} v(xmacro.xcolumn8.xcell10.qb)=0 v(xmacro.xcolumn9.xcell10.q)={vdd}
-+ v(xmacro.xcolumn9.xcell10.qb)=0 v(xmacro.xcolumn10.xcell10.q)=0 v(xmacro.xcolumn10.xcell10.qb)={vdd} v(xmacro.xcolumn11.xcell10.q)={vdd} v(xmacro.xcolumn11.xcell10.qb)=0 v(xmacro.xcolumn12.xcell10.q)=0
-+ v(xmacro.xcolumn12.xcell10.qb)={vdd} v(xmacro.xcolumn13.xcell10.q)={vdd} v(xmacro.xcolumn13.xcell10.qb)=0 v(xmacro.xcolumn14.xcell10.q)=0 v(xmacro.xcolumn14.xcell10.qb)={vdd} v(xmacro.xcolumn15.xcell10.q)={vdd}
-+ v(xmacro.xcolumn15.xcell10.qb)=0 v(xmacro.xcolumn0.xcell11.q)=0 v(xmacro.xcolumn0.xcell11.qb)={vdd} v(xmacro.xcolumn1.xcell11.q)=0 v(xmacro.xcolumn1.xcell11.qb)={vdd} v(xmacro.xcolumn2.xcell11.q)=0
-+ v(xmacro.xcolumn2.xcell11.qb)={vdd} v(xmacro.xcolumn3.xcell11.q)=0 v(xmacro.xcolumn3.xcell11.qb)={vdd} v(xmacro.xcolumn4.xcell11.q)=0 v(xmacro.xcolumn4.xcell11.qb)={vdd} v(xmacro.xcolumn5.xcell11.q)=0
-+ v(xmacro.xcolumn5.xcell11.qb)={vdd} v(xmacro.xcolumn6.xcell11.q)={vdd} v(xmacro.xcolumn6.xcell11.qb)=0 v(xmacro.xcolumn7.xcell11.q)=0 v(xmacro.xcolumn7.xcell11.qb)={vdd} v(xmacro.xcolumn8.xcell11.q)=0
-+ v(xmacro.xcolumn8.xcell11.qb)={vdd} v(xmacro.xcolumn9.xcell11.q)=0 v(xmacro.xcolumn9.xcell11.qb)={vdd} v(xmacro.xcolumn10.xcell11.q)={vdd} v(xmacro.xcolumn10.xcell11.qb)=0 v(xmacro.xcolumn11.xcell11.q)={vdd}
-+ v(xmacro.xcolumn11.xcell11.qb)=0 v(xmacro.xcolumn12.xcell11.q)=0 v(xmacro.xcolumn12.xcell11.qb)={vdd} v(xmacro.xcolumn13.xcell11.q)={vdd} v(xmacro.xcolumn13.xcell11.qb)=0 v(xmacro.xcolumn14.xcell11.q)=0
-+ v(xmacro.xcolumn14.xcell11.qb)={vdd} v(xmacro.xcolumn15.xcell11.q)={vdd} v(xmacro.xcolumn15.xcell11.qb)=0 v(xmacro.xcolumn0.xcell12.q)={vdd} v(xmacro.xcolumn0.xcell12.qb)=0 v(xmacro.xcolumn1.xcell12.q)=0
-+ v(xmacro.xcolumn1.xcell12.qb)={vdd} v(xmacro.xcolumn2.xcell12.q)={vdd} v(xmacro.xcolumn2.xcell12.qb)=0 v(xmacro.xcolumn3.xcell12.q)={vdd} v(xmacro.xcolumn3.xcell12.qb)=0 v(xmacro.xcolumn4.xcell12.q)={vdd}
-+ v(xmacro.xcolumn4.xcell12.qb)=0 v(xmacro.xcolumn5.xcell12.q)=0 v(xmacro.xcolumn5.xcell12.qb)={vdd} v(xmacro.xcolumn6.xcell12.q)=0 v(xmacro.xcolumn6.xcell12.qb)={vdd} v(xmacro.xcolumn7.xcell12.q)={vdd}
-+ v(xmacro.xcolumn7.xcell12.qb)=0 v(xmacro.xcolumn8.xcell12.q)={vdd} v(xmacro.xcolumn8.xcell12.qb)=0 v(xmacro.xcolumn9.xcell12.q)={vdd} v(xmacro.xcolumn9.xcell12.qb)=0 v(xmacro.xcolumn10.xcell12.q)={vdd}
-+ v(xmacro.xcolumn10.xcell12.qb)=0 v(xmacro.xcolumn11.xcell12.q)={vdd} v(xmacro.xcolumn11.xcell12.qb)=0 v(xmacro.xcolumn12.xcell12.q)={vdd} v(xmacro.xcolumn12.xcell12.qb)=0 v(xmacro.xcolumn13.xcell12.q)=0
-+ v(xmacro.xcolumn13.xcell12.qb)={vdd} v(xmacro.xcolumn14.xcell12.q)=0 v(xmacro.xcolumn14.xcell12.qb)={vdd} v(xmacro.xcolumn15.xcell12.q)=0 v(xmacro.xcolumn15.xcell12.qb)={vdd} v(xmacro.xcolumn0.xcell13.q)=0
-+ v(xmacro.xcolumn0.xcell13.qb)={vdd} v(xmacro.xcolumn1.xcell13.q)={vdd} v(xmacro.xcolumn1.xcell13.qb)=0 v(xmacro.xcolumn2.xcell13.q)=0 v(xmacro.xcolumn2.xcell13.qb)={vdd} v(xmacro.xcolumn3.xcell13.q)=0
-+ v(xmacro.xcolumn3.xcell13.qb)={vdd} v(xmacro.xcolumn4.xcell13.q)={vdd} v(xmacro.xcolumn4.xcell13.qb)=0 v(xmacro.xcolumn5.xcell13.q)={vdd} v(xmacro.xcolumn5.xcell13.qb)=0 v(xmacro.xcolumn6.xcell13.q)={vdd}
-+ v(xmacro.xcolumn6.xcell13.qb)=0 v(xmacro.xcolumn7.xcell13.q)={vdd} v(xmacro.xcolumn7.xcell13.qb)=0 v(xmacro.xcolumn8.xcell13.q)=0 v(xmacro.xcolumn8.xcell13.qb)={vdd} v(xmacro.xcolumn9.xcell13.q)={vdd}
-+ v(xmacro.xcolumn9.xcell13.qb)=0 v(xmacro.xcolumn10.xcell13.q)=0 v(xmacro.xcolumn10.xcell13.qb)={vdd} v(xmacro.xcolumn11.xcell13.q)=0 v(xmacro.xcolumn11.xcell13.qb)={vdd} v(xmacro.xcolumn12.xcell13.q)={vdd}
-+ v(xmacro.xcolumn12.xcell13.qb)=0 v(xmacro.xcolumn13.xcell13.q)=0 v(xmacro.xcolumn13.xcell13.qb)={vdd} v(xmacro.xcolumn14.xcell13.q)={vdd} v(xmacro.xcolumn14.xcell13.qb)=0 v(xmacro.xcolumn15.xcell13.q)=0
-+ v(xmacro.xcolumn15.xcell13.qb)={vdd} v(xmacro.xcolumn0.xcell14.q)=0 v(xmacro.xcolumn0.xcell14.qb)={vdd} v(xmacro.xcolumn1.xcell14.q)={vdd} v(xmacro.xcolumn1.xcell14.qb)=0 v(xmacro.xcolumn2.xcell14.q)=0
-+ v(xmacro.xcolumn2.xcell14.qb)={vdd} v(xmacro.xcolumn3.xcell14.q)={vdd} v(xmacro.xcolumn3.xcell14.qb)=0 v(xmacro.xcolumn4.xcell14.q)={vdd} v(xmacro.xcolumn4.xcell14.qb)=0 v(xmacro.xcolumn5.xcell14.q)={vdd}
-+ v(xmacro.xcolumn5.xcell14.qb)=0 v(xmacro.xcolumn6.xcell14.q)={vdd} v(xmacro.xcolumn6.xcell14.qb)=0 v(xmacro.xcolumn7.xcell14.q)=0 v(xmacro.xcolumn7.xcell14.qb)={vdd} v(xmacro.xcolumn8.xcell14.q)={vdd}
-+ v(xmacro.xcolumn8.xcell14.qb)=0 v(xmacro.xcolumn9.xcell14.q)=0 v(xmacro.xcolumn9.xcell14.qb)={vdd} v(xmacro.xcolumn10.xcell14.q)={vdd} v(xmacro.xcolumn10.xcell14.qb)=0 v(xmacro.xcolumn11.xcell14.q)=0
-+ v(xmacro.xcolumn11.xcell14.qb)={vdd} v(xmacro.xcolumn12.xcell14.q)={vdd} v(xmacro.xcolumn12.xcell14.qb)=0 v(xmacro.xcolumn13.xcell14.q)={vdd} v(xmacro.xcolumn13.xcell14.qb)=0 v(xmacro.xcolumn14.xcell14.q)=0
-+ v(xmacro.xcolumn14.xcell14.qb)={vdd} v(xmacro.xcolumn15.xcell14.q)={vdd} v(xmacro.xcolumn15.xcell14.qb)=0 v(xmacro.xcolumn0.xcell15.q)=0 v(xmacro.xcolumn0.xcell15.qb)={vdd} v(xmacro.xcolumn1.xcell15.q)=0
-+ v(xmacro.xcolumn1.xcell15.qb)={vdd} v(xmacro.xcolumn2.xcell15.q)=0 v(xmacro.xcolumn2.xcell15.qb)={vdd} v(xmacro.xcolumn3.xcell15.q)={vdd} v(xmacro.xcolumn3.xcell15.qb)=0 v(xmacro.xcolumn4.xcell15.q)={vdd}
-+ v(xmacro.xcolumn4.xcell15.qb)=0 v(xmacro.xcolumn5.xcell15.q)=0 v(xmacro.xcolumn5.xcell15.qb)={vdd} v(xmacro.xcolumn6.xcell15.q)={vdd} v(xmacro.xcolumn6.xcell15.qb)=0 v(xmacro.xcolumn7.xcell15.q)={vdd}
-+ v(xmacro.xcolumn7.xcell15.qb)=0 v(xmacro.xcolumn8.xcell15.q)={vdd} v(xmacro.xcolumn8.xcell15.qb)=0 v(xmacro.xcolumn9.xcell15.q)=0 v(xmacro.xcolumn9.xcell15.qb)={vdd} v(xmacro.xcolumn10.xcell15.q)={vdd}
-+ v(xmacro.xcolumn10.xcell15.qb)=0 v(xmacro.xcolumn11.xcell15.q)={vdd} v(xmacro.xcolumn11.xcell15.qb)=0 v(xmacro.xcolumn12.xcell15.q)={vdd} v(xmacro.xcolumn12.xcell15.qb)=0 v(xmacro.xcolumn13.xcell15.q)={vdd}
-+ v(xmacro.xcolumn13.xcell15.qb)=0 v(xmacro.xcolumn14.xcell15.q)=0 v(xmacro.xcolumn14.xcell15.qb)={vdd} v(xmacro.xcolumn15.xcell15.q)={vdd} v(xmacro.xcolumn15.xcell15.qb)=0
+.include benches/array_preset.inc
+.ic v(xmacro.xheader.slp)=0 v(xmacro.xheader.pdci)=0 v(xmacro.xctrl.acti)=0 v(xmacro.wlen)=0 v(xmacro.xtiming.fired)=0 v(xmacro.xcolumn0.xlatch_store)=0
++ v(xmacro.xcolumn0.xlatch_storeb)={vdd} v(xmacro.xcolumn1.xlatch_store)=0 v(xmacro.xcolumn1.xlatch_storeb)={vdd} v(xmacro.xcolumn2.xlatch_store)=0 v(xmacro.xcolumn2.xlatch_storeb)={vdd} v(xmacro.xcolumn3.xlatch_store)=0
++ v(xmacro.xcolumn3.xlatch_storeb)={vdd} v(xmacro.xcolumn4.xlatch_store)=0 v(xmacro.xcolumn4.xlatch_storeb)={vdd} v(xmacro.xcolumn5.xlatch_store)=0 v(xmacro.xcolumn5.xlatch_storeb)={vdd} v(xmacro.xcolumn6.xlatch_store)=0
++ v(xmacro.xcolumn6.xlatch_storeb)={vdd} v(xmacro.xcolumn7.xlatch_store)=0 v(xmacro.xcolumn7.xlatch_storeb)={vdd} v(xmacro.xcolumn8.xlatch_store)=0 v(xmacro.xcolumn8.xlatch_storeb)={vdd} v(xmacro.xcolumn9.xlatch_store)=0
++ v(xmacro.xcolumn9.xlatch_storeb)={vdd} v(xmacro.xcolumn10.xlatch_store)=0 v(xmacro.xcolumn10.xlatch_storeb)={vdd} v(xmacro.xcolumn11.xlatch_store)=0 v(xmacro.xcolumn11.xlatch_storeb)={vdd} v(xmacro.xcolumn12.xlatch_store)=0
++ v(xmacro.xcolumn12.xlatch_storeb)={vdd} v(xmacro.xcolumn13.xlatch_store)=0 v(xmacro.xcolumn13.xlatch_storeb)={vdd} v(xmacro.xcolumn14.xlatch_store)=0 v(xmacro.xcolumn14.xlatch_storeb)={vdd} v(xmacro.xcolumn15.xlatch_store)=0
++ v(xmacro.xcolumn15.xlatch_storeb)={vdd}
 
 .control
 tran 50p 322n
@@ -300,11 +170,11 @@ let bits_correct = bits_correct + (read6_b14 gt vhalf)
 meas tran read6_b15 find v(q15) at=71n
 let bits_correct = bits_correct + (read6_b15 gt vhalf)
 meas tran read8_b0 find v(q0) at=91n
-let bits_correct = bits_correct + (read8_b0 gt vhalf)
+let bits_correct = bits_correct + (read8_b0 lt vhalf)
 meas tran read8_b1 find v(q1) at=91n
 let bits_correct = bits_correct + (read8_b1 lt vhalf)
 meas tran read8_b2 find v(q2) at=91n
-let bits_correct = bits_correct + (read8_b2 gt vhalf)
+let bits_correct = bits_correct + (read8_b2 lt vhalf)
 meas tran read8_b3 find v(q3) at=91n
 let bits_correct = bits_correct + (read8_b3 lt vhalf)
 meas tran read8_b4 find v(q4) at=91n
@@ -312,7 +182,7 @@ let bits_correct = bits_correct + (read8_b4 lt vhalf)
 meas tran read8_b5 find v(q5) at=91n
 let bits_correct = bits_correct + (read8_b5 lt vhalf)
 meas tran read8_b6 find v(q6) at=91n
-let bits_correct = bits_correct + (read8_b6 gt vhalf)
+let bits_correct = bits_correct + (read8_b6 lt vhalf)
 meas tran read8_b7 find v(q7) at=91n
 let bits_correct = bits_correct + (read8_b7 lt vhalf)
 meas tran read8_b8 find v(q8) at=91n
@@ -320,17 +190,17 @@ let bits_correct = bits_correct + (read8_b8 lt vhalf)
 meas tran read8_b9 find v(q9) at=91n
 let bits_correct = bits_correct + (read8_b9 lt vhalf)
 meas tran read8_b10 find v(q10) at=91n
-let bits_correct = bits_correct + (read8_b10 gt vhalf)
+let bits_correct = bits_correct + (read8_b10 lt vhalf)
 meas tran read8_b11 find v(q11) at=91n
-let bits_correct = bits_correct + (read8_b11 gt vhalf)
+let bits_correct = bits_correct + (read8_b11 lt vhalf)
 meas tran read8_b12 find v(q12) at=91n
-let bits_correct = bits_correct + (read8_b12 gt vhalf)
+let bits_correct = bits_correct + (read8_b12 lt vhalf)
 meas tran read8_b13 find v(q13) at=91n
 let bits_correct = bits_correct + (read8_b13 lt vhalf)
 meas tran read8_b14 find v(q14) at=91n
-let bits_correct = bits_correct + (read8_b14 gt vhalf)
+let bits_correct = bits_correct + (read8_b14 lt vhalf)
 meas tran read8_b15 find v(q15) at=91n
-let bits_correct = bits_correct + (read8_b15 gt vhalf)
+let bits_correct = bits_correct + (read8_b15 lt vhalf)
 meas tran read10_b0 find v(q0) at=111n
 let bits_correct = bits_correct + (read10_b0 lt vhalf)
 meas tran read10_b1 find v(q1) at=111n
@@ -338,29 +208,29 @@ let bits_correct = bits_correct + (read10_b1 lt vhalf)
 meas tran read10_b2 find v(q2) at=111n
 let bits_correct = bits_correct + (read10_b2 lt vhalf)
 meas tran read10_b3 find v(q3) at=111n
-let bits_correct = bits_correct + (read10_b3 gt vhalf)
+let bits_correct = bits_correct + (read10_b3 lt vhalf)
 meas tran read10_b4 find v(q4) at=111n
-let bits_correct = bits_correct + (read10_b4 gt vhalf)
+let bits_correct = bits_correct + (read10_b4 lt vhalf)
 meas tran read10_b5 find v(q5) at=111n
 let bits_correct = bits_correct + (read10_b5 lt vhalf)
 meas tran read10_b6 find v(q6) at=111n
 let bits_correct = bits_correct + (read10_b6 lt vhalf)
 meas tran read10_b7 find v(q7) at=111n
-let bits_correct = bits_correct + (read10_b7 gt vhalf)
+let bits_correct = bits_correct + (read10_b7 lt vhalf)
 meas tran read10_b8 find v(q8) at=111n
-let bits_correct = bits_correct + (read10_b8 gt vhalf)
+let bits_correct = bits_correct + (read10_b8 lt vhalf)
 meas tran read10_b9 find v(q9) at=111n
-let bits_correct = bits_correct + (read10_b9 gt vhalf)
+let bits_correct = bits_correct + (read10_b9 lt vhalf)
 meas tran read10_b10 find v(q10) at=111n
-let bits_correct = bits_correct + (read10_b10 gt vhalf)
+let bits_correct = bits_correct + (read10_b10 lt vhalf)
 meas tran read10_b11 find v(q11) at=111n
 let bits_correct = bits_correct + (read10_b11 lt vhalf)
 meas tran read10_b12 find v(q12) at=111n
-let bits_correct = bits_correct + (read10_b12 gt vhalf)
+let bits_correct = bits_correct + (read10_b12 lt vhalf)
 meas tran read10_b13 find v(q13) at=111n
-let bits_correct = bits_correct + (read10_b13 gt vhalf)
+let bits_correct = bits_correct + (read10_b13 lt vhalf)
 meas tran read10_b14 find v(q14) at=111n
-let bits_correct = bits_correct + (read10_b14 gt vhalf)
+let bits_correct = bits_correct + (read10_b14 lt vhalf)
 meas tran read10_b15 find v(q15) at=111n
 let bits_correct = bits_correct + (read10_b15 lt vhalf)
 meas tran read12_b0 find v(q0) at=131n
@@ -396,15 +266,15 @@ let bits_correct = bits_correct + (read12_b14 lt vhalf)
 meas tran read12_b15 find v(q15) at=131n
 let bits_correct = bits_correct + (read12_b15 lt vhalf)
 meas tran read14_b0 find v(q0) at=151n
-let bits_correct = bits_correct + (read14_b0 gt vhalf)
+let bits_correct = bits_correct + (read14_b0 lt vhalf)
 meas tran read14_b1 find v(q1) at=151n
-let bits_correct = bits_correct + (read14_b1 gt vhalf)
+let bits_correct = bits_correct + (read14_b1 lt vhalf)
 meas tran read14_b2 find v(q2) at=151n
-let bits_correct = bits_correct + (read14_b2 gt vhalf)
+let bits_correct = bits_correct + (read14_b2 lt vhalf)
 meas tran read14_b3 find v(q3) at=151n
-let bits_correct = bits_correct + (read14_b3 gt vhalf)
+let bits_correct = bits_correct + (read14_b3 lt vhalf)
 meas tran read14_b4 find v(q4) at=151n
-let bits_correct = bits_correct + (read14_b4 gt vhalf)
+let bits_correct = bits_correct + (read14_b4 lt vhalf)
 meas tran read14_b5 find v(q5) at=151n
 let bits_correct = bits_correct + (read14_b5 lt vhalf)
 meas tran read14_b6 find v(q6) at=151n
@@ -412,29 +282,29 @@ let bits_correct = bits_correct + (read14_b6 lt vhalf)
 meas tran read14_b7 find v(q7) at=151n
 let bits_correct = bits_correct + (read14_b7 lt vhalf)
 meas tran read14_b8 find v(q8) at=151n
-let bits_correct = bits_correct + (read14_b8 gt vhalf)
+let bits_correct = bits_correct + (read14_b8 lt vhalf)
 meas tran read14_b9 find v(q9) at=151n
-let bits_correct = bits_correct + (read14_b9 gt vhalf)
+let bits_correct = bits_correct + (read14_b9 lt vhalf)
 meas tran read14_b10 find v(q10) at=151n
-let bits_correct = bits_correct + (read14_b10 gt vhalf)
+let bits_correct = bits_correct + (read14_b10 lt vhalf)
 meas tran read14_b11 find v(q11) at=151n
-let bits_correct = bits_correct + (read14_b11 gt vhalf)
+let bits_correct = bits_correct + (read14_b11 lt vhalf)
 meas tran read14_b12 find v(q12) at=151n
 let bits_correct = bits_correct + (read14_b12 lt vhalf)
 meas tran read14_b13 find v(q13) at=151n
 let bits_correct = bits_correct + (read14_b13 lt vhalf)
 meas tran read14_b14 find v(q14) at=151n
-let bits_correct = bits_correct + (read14_b14 gt vhalf)
+let bits_correct = bits_correct + (read14_b14 lt vhalf)
 meas tran read14_b15 find v(q15) at=151n
-let bits_correct = bits_correct + (read14_b15 gt vhalf)
+let bits_correct = bits_correct + (read14_b15 lt vhalf)
 meas tran read16_b0 find v(q0) at=171n
-let bits_correct = bits_correct + (read16_b0 gt vhalf)
+let bits_correct = bits_correct + (read16_b0 lt vhalf)
 meas tran read16_b1 find v(q1) at=171n
 let bits_correct = bits_correct + (read16_b1 lt vhalf)
 meas tran read16_b2 find v(q2) at=171n
-let bits_correct = bits_correct + (read16_b2 gt vhalf)
+let bits_correct = bits_correct + (read16_b2 lt vhalf)
 meas tran read16_b3 find v(q3) at=171n
-let bits_correct = bits_correct + (read16_b3 gt vhalf)
+let bits_correct = bits_correct + (read16_b3 lt vhalf)
 meas tran read16_b4 find v(q4) at=171n
 let bits_correct = bits_correct + (read16_b4 gt vhalf)
 meas tran read16_b5 find v(q5) at=171n
@@ -446,79 +316,79 @@ let bits_correct = bits_correct + (read16_b7 gt vhalf)
 meas tran read16_b8 find v(q8) at=171n
 let bits_correct = bits_correct + (read16_b8 gt vhalf)
 meas tran read16_b9 find v(q9) at=171n
-let bits_correct = bits_correct + (read16_b9 gt vhalf)
+let bits_correct = bits_correct + (read16_b9 lt vhalf)
 meas tran read16_b10 find v(q10) at=171n
-let bits_correct = bits_correct + (read16_b10 gt vhalf)
+let bits_correct = bits_correct + (read16_b10 lt vhalf)
 meas tran read16_b11 find v(q11) at=171n
 let bits_correct = bits_correct + (read16_b11 gt vhalf)
 meas tran read16_b12 find v(q12) at=171n
 let bits_correct = bits_correct + (read16_b12 lt vhalf)
 meas tran read16_b13 find v(q13) at=171n
-let bits_correct = bits_correct + (read16_b13 lt vhalf)
+let bits_correct = bits_correct + (read16_b13 gt vhalf)
 meas tran read16_b14 find v(q14) at=171n
 let bits_correct = bits_correct + (read16_b14 gt vhalf)
 meas tran read16_b15 find v(q15) at=171n
-let bits_correct = bits_correct + (read16_b15 gt vhalf)
+let bits_correct = bits_correct + (read16_b15 lt vhalf)
 meas tran read18_b0 find v(q0) at=191n
-let bits_correct = bits_correct + (read18_b0 lt vhalf)
+let bits_correct = bits_correct + (read18_b0 gt vhalf)
 meas tran read18_b1 find v(q1) at=191n
-let bits_correct = bits_correct + (read18_b1 lt vhalf)
+let bits_correct = bits_correct + (read18_b1 gt vhalf)
 meas tran read18_b2 find v(q2) at=191n
-let bits_correct = bits_correct + (read18_b2 lt vhalf)
+let bits_correct = bits_correct + (read18_b2 gt vhalf)
 meas tran read18_b3 find v(q3) at=191n
-let bits_correct = bits_correct + (read18_b3 lt vhalf)
+let bits_correct = bits_correct + (read18_b3 gt vhalf)
 meas tran read18_b4 find v(q4) at=191n
-let bits_correct = bits_correct + (read18_b4 gt vhalf)
+let bits_correct = bits_correct + (read18_b4 lt vhalf)
 meas tran read18_b5 find v(q5) at=191n
-let bits_correct = bits_correct + (read18_b5 gt vhalf)
+let bits_correct = bits_correct + (read18_b5 lt vhalf)
 meas tran read18_b6 find v(q6) at=191n
-let bits_correct = bits_correct + (read18_b6 gt vhalf)
+let bits_correct = bits_correct + (read18_b6 lt vhalf)
 meas tran read18_b7 find v(q7) at=191n
 let bits_correct = bits_correct + (read18_b7 lt vhalf)
 meas tran read18_b8 find v(q8) at=191n
-let bits_correct = bits_correct + (read18_b8 gt vhalf)
+let bits_correct = bits_correct + (read18_b8 lt vhalf)
 meas tran read18_b9 find v(q9) at=191n
-let bits_correct = bits_correct + (read18_b9 lt vhalf)
+let bits_correct = bits_correct + (read18_b9 gt vhalf)
 meas tran read18_b10 find v(q10) at=191n
 let bits_correct = bits_correct + (read18_b10 gt vhalf)
 meas tran read18_b11 find v(q11) at=191n
 let bits_correct = bits_correct + (read18_b11 lt vhalf)
 meas tran read18_b12 find v(q12) at=191n
-let bits_correct = bits_correct + (read18_b12 lt vhalf)
+let bits_correct = bits_correct + (read18_b12 gt vhalf)
 meas tran read18_b13 find v(q13) at=191n
 let bits_correct = bits_correct + (read18_b13 lt vhalf)
 meas tran read18_b14 find v(q14) at=191n
-let bits_correct = bits_correct + (read18_b14 gt vhalf)
+let bits_correct = bits_correct + (read18_b14 lt vhalf)
 meas tran read18_b15 find v(q15) at=191n
-let bits_correct = bits_correct + (read18_b15 lt vhalf)
+let bits_correct = bits_correct + (read18_b15 gt vhalf)
 meas tran read20_b0 find v(q0) at=211n
-let bits_correct = bits_correct + (read20_b0 lt vhalf)
+let bits_correct = bits_correct + (read20_b0 gt vhalf)
 meas tran read20_b1 find v(q1) at=211n
 let bits_correct = bits_correct + (read20_b1 gt vhalf)
 meas tran read20_b2 find v(q2) at=211n
-let bits_correct = bits_correct + (read20_b2 lt vhalf)
+let bits_correct = bits_correct + (read20_b2 gt vhalf)
 meas tran read20_b3 find v(q3) at=211n
 let bits_correct = bits_correct + (read20_b3 gt vhalf)
 meas tran read20_b4 find v(q4) at=211n
 let bits_correct = bits_correct + (read20_b4 lt vhalf)
 meas tran read20_b5 find v(q5) at=211n
-let bits_correct = bits_correct + (read20_b5 gt vhalf)
+let bits_correct = bits_correct + (read20_b5 lt vhalf)
 meas tran read20_b6 find v(q6) at=211n
 let bits_correct = bits_correct + (read20_b6 lt vhalf)
 meas tran read20_b7 find v(q7) at=211n
-let bits_correct = bits_correct + (read20_b7 gt vhalf)
+let bits_correct = bits_correct + (read20_b7 lt vhalf)
 meas tran read20_b8 find v(q8) at=211n
 let bits_correct = bits_correct + (read20_b8 lt vhalf)
 meas tran read20_b9 find v(q9) at=211n
 let bits_correct = bits_correct + (read20_b9 gt vhalf)
 meas tran read20_b10 find v(q10) at=211n
-let bits_correct = bits_correct + (read20_b10 lt vhalf)
+let bits_correct = bits_correct + (read20_b10 gt vhalf)
 meas tran read20_b11 find v(q11) at=211n
-let bits_correct = bits_correct + (read20_b11 gt vhalf)
+let bits_correct = bits_correct + (read20_b11 lt vhalf)
 meas tran read20_b12 find v(q12) at=211n
-let bits_correct = bits_correct + (read20_b12 lt vhalf)
+let bits_correct = bits_correct + (read20_b12 gt vhalf)
 meas tran read20_b13 find v(q13) at=211n
-let bits_correct = bits_correct + (read20_b13 gt vhalf)
+let bits_correct = bits_correct + (read20_b13 lt vhalf)
 meas tran read20_b14 find v(q14) at=211n
 let bits_correct = bits_correct + (read20_b14 lt vhalf)
 meas tran read20_b15 find v(q15) at=211n

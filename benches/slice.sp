@@ -42,15 +42,15 @@ cwire_q q15 vss 10f
 * preset: awake, idle, cell 13 and Q at 1, every other cell and the dummy row loaded
 .ic v(xslice.xheader.slp)=0 v(xslice.xheader.pdci)=0 v(xslice.xctrl.acti)=0 v(xslice.wlen)=0
 + v(xslice.xtiming.fired)=0
-+ v(xslice.xcolumn15.xlatch.store)={vdd} v(xslice.xcolumn15.xlatch.storeb)=0
-+ v(xslice.xcolumn15.xcell0.q)=0 v(xslice.xcolumn15.xcell0.qb)={vdd} v(xslice.xcolumn15.xcell1.q)={vdd} v(xslice.xcolumn15.xcell1.qb)=0
-+ v(xslice.xcolumn15.xcell2.q)=0 v(xslice.xcolumn15.xcell2.qb)={vdd} v(xslice.xcolumn15.xcell3.q)={vdd} v(xslice.xcolumn15.xcell3.qb)=0
-+ v(xslice.xcolumn15.xcell4.q)=0 v(xslice.xcolumn15.xcell4.qb)={vdd} v(xslice.xcolumn15.xcell5.q)={vdd} v(xslice.xcolumn15.xcell5.qb)=0
-+ v(xslice.xcolumn15.xcell6.q)=0 v(xslice.xcolumn15.xcell6.qb)={vdd} v(xslice.xcolumn15.xcell7.q)={vdd} v(xslice.xcolumn15.xcell7.qb)=0
-+ v(xslice.xcolumn15.xcell8.q)=0 v(xslice.xcolumn15.xcell8.qb)={vdd} v(xslice.xcolumn15.xcell9.q)={vdd} v(xslice.xcolumn15.xcell9.qb)=0
-+ v(xslice.xcolumn15.xcell10.q)=0 v(xslice.xcolumn15.xcell10.qb)={vdd} v(xslice.xcolumn15.xcell11.q)={vdd} v(xslice.xcolumn15.xcell11.qb)=0
-+ v(xslice.xcolumn15.xcell12.q)=0 v(xslice.xcolumn15.xcell12.qb)={vdd} v(xslice.xcolumn15.xcell13.q)={vdd} v(xslice.xcolumn15.xcell13.qb)=0
-+ v(xslice.xcolumn15.xcell14.q)=0 v(xslice.xcolumn15.xcell14.qb)={vdd} v(xslice.xcolumn15.xcell15.q)={vdd} v(xslice.xcolumn15.xcell15.qb)=0
++ v(xslice.xcolumn15.xlatch_store)={vdd} v(xslice.xcolumn15.xlatch_storeb)=0
++ v(xslice.xcolumn15.xcell0_q)=0 v(xslice.xcolumn15.xcell0_qb)={vdd} v(xslice.xcolumn15.xcell1_q)={vdd} v(xslice.xcolumn15.xcell1_qb)=0
++ v(xslice.xcolumn15.xcell2_q)=0 v(xslice.xcolumn15.xcell2_qb)={vdd} v(xslice.xcolumn15.xcell3_q)={vdd} v(xslice.xcolumn15.xcell3_qb)=0
++ v(xslice.xcolumn15.xcell4_q)=0 v(xslice.xcolumn15.xcell4_qb)={vdd} v(xslice.xcolumn15.xcell5_q)={vdd} v(xslice.xcolumn15.xcell5_qb)=0
++ v(xslice.xcolumn15.xcell6_q)=0 v(xslice.xcolumn15.xcell6_qb)={vdd} v(xslice.xcolumn15.xcell7_q)={vdd} v(xslice.xcolumn15.xcell7_qb)=0
++ v(xslice.xcolumn15.xcell8_q)=0 v(xslice.xcolumn15.xcell8_qb)={vdd} v(xslice.xcolumn15.xcell9_q)={vdd} v(xslice.xcolumn15.xcell9_qb)=0
++ v(xslice.xcolumn15.xcell10_q)=0 v(xslice.xcolumn15.xcell10_qb)={vdd} v(xslice.xcolumn15.xcell11_q)={vdd} v(xslice.xcolumn15.xcell11_qb)=0
++ v(xslice.xcolumn15.xcell12_q)=0 v(xslice.xcolumn15.xcell12_qb)={vdd} v(xslice.xcolumn15.xcell13_q)={vdd} v(xslice.xcolumn15.xcell13_qb)=0
++ v(xslice.xcolumn15.xcell14_q)=0 v(xslice.xcolumn15.xcell14_qb)={vdd} v(xslice.xcolumn15.xcell15_q)={vdd} v(xslice.xcolumn15.xcell15_qb)=0
 + v(xslice.xdummy_c0.q)=0 v(xslice.xdummy_c0.qb)={vdd} v(xslice.xdummy_c1.q)=0 v(xslice.xdummy_c1.qb)={vdd}
 + v(xslice.xdummy_c2.q)=0 v(xslice.xdummy_c2.qb)={vdd} v(xslice.xdummy_c3.q)=0 v(xslice.xdummy_c3.qb)={vdd}
 + v(xslice.xdummy_c4.q)=0 v(xslice.xdummy_c4.qb)={vdd} v(xslice.xdummy_c5.q)=0 v(xslice.xdummy_c5.qb)={vdd}
@@ -67,8 +67,8 @@ let vhalf = 0.5 * v(vsup)[0]
 * write flips, from the word line at the cell to the storage-node crossing
 meas tran wl_w0 when v(xslice.wl13_c15)=$&vhalf rise=1
 meas tran wl_w1 when v(xslice.wl13_c15)=$&vhalf rise=3
-meas tran q_fall when v(xslice.xcolumn15.xcell13.q)=v(xslice.xcolumn15.xcell13.qb) cross=1
-meas tran q_rise when v(xslice.xcolumn15.xcell13.q)=v(xslice.xcolumn15.xcell13.qb) cross=2
+meas tran q_fall when v(xslice.xcolumn15.xcell13_q)=v(xslice.xcolumn15.xcell13_qb) cross=1
+meas tran q_rise when v(xslice.xcolumn15.xcell13_q)=v(xslice.xcolumn15.xcell13_qb) cross=2
 let flip_w0 = q_fall - wl_w0
 let flip_w1 = q_rise - wl_w1
 let flip_ns = 1e9 * (flip_w0 * (flip_w0 ge flip_w1) + flip_w1 * (flip_w0 lt flip_w1))
@@ -104,6 +104,13 @@ meas tran swing0 find droop at=$&pre_r0
 meas tran swing1 find droop at=$&pre_r1
 let bl_swing_mv = 1000 * (swing0 * (swing0 ge swing1) + swing1 * (swing0 lt swing1))
 
+* precharge restore after each write, left on the lower line when the next word line rises
+meas tran wl_r0 when v(xslice.wl13_c15)=$&vhalf rise=2
+meas tran wl_r1 when v(xslice.wl13_c15)=$&vhalf rise=4
+meas tran restore0 find droop at=$&wl_r0
+meas tran restore1 find droop at=$&wl_r1
+let bl_restore_mv = 1000 * (restore0 * (restore0 ge restore1) + restore1 * (restore0 lt restore1))
+
 * reads: Q moves to the stored value while LE is high, with exactly one of SO and SOB high
 meas tran q_le_on0 find v(q15) at=$&le_on0
 meas tran q_le_off0 find v(q15) at=$&le_off0
@@ -121,6 +128,6 @@ let reads_correct = read0 + read1
 let both = (v(xslice.xcolumn15.so) gt vhalf) * (v(xslice.xcolumn15.sob) gt vhalf)
 let so_sob_both_high = vecmax(both)
 
-print flip_ns bl_diff_mv reads_correct bl_diff_min_mv bl_diff_le_min_mv bl_swing_mv so_sob_both_high
+print flip_ns bl_diff_mv reads_correct bl_diff_min_mv bl_diff_le_min_mv bl_swing_mv so_sob_both_high bl_restore_mv
 .endc
 .end

@@ -1,10 +1,13 @@
 Design notes
 ============
 
-These notes record each failure met while the first cut of sram16x16 was designed,
-with its cause and the fix that the design now carries. The runs named here were
-made with ngspice 45 and the kit's PSP models, at nominal process unless a note
-says otherwise.
+These notes record each failure met while sram16x16 was designed, with its cause
+and the fix that the design now carries. The runs named here were made with
+ngspice 45 and the kit's PSP models, at nominal process unless a note says
+otherwise. "The whole schematic run" is ``signoff run signoff/sram16x16.toml
+--only spec`` on the schematic netlists of 2026-12-24, before the output-latch
+enable was moved (see Read path below), with 30 mismatch samples where a row asks
+for them.
 
 Bitcell and bit lines
 ---------------------
@@ -18,6 +21,19 @@ Read current too high for small-swing read
    64 mV and 88 mV at the five corners (slice, nominal). A 2 um access device gave
    a write flip of 0.80 ns at fs_hot, too close to the 1.0 ns limit once mismatch is
    added, so 1.5 um was kept (0.58 ns at fs_hot).
+
+Bit-line MIM capacitor against the column pitch
+   The first cut put a 4.55 um square kit MIM on each bit line with the bit line on
+   the top plate. The kit's rules (TM1.a and TM1.b at 1.64 um, MIM.a 1.14 um and
+   MIM.c 0.6 um) give such a capacitor a repeat of 3.28 um per bit line, so two per
+   column could not be drawn at any usable pitch, and a reshaped one fails LVS
+   against the square one. The load is now the gate of an sg13_lv_nmos of 1.65 um by
+   1.5 um on each bit line (XMCBL and XMCBLB, source, drain and body on VSS), which
+   gives 32 fF at 1.2 V in inversion (12.9 fF/um2) and fits the 3.0 um pitch beside
+   the precharge devices. The slice at tt, nominal, gave a differential at SAE of
+   83.8 mV and a flip of 0.425 ns with it. In the whole schematic run the
+   differential at SAE stays between 61.6 mV (ff_hot) and 106.5 mV (ss_cold) over
+   every corner and sample, against 79 mV to 92 mV at tt with the MIM.
 
 Planted bitcell fault did not bite
    Swapping only the widths of the pull-down and access devices left a read static
@@ -63,6 +79,72 @@ Q crossing after LE at ss_cold
    The output latch resets more slowly than it sets (0.36 ns at ss_cold), and Q
    crossed after LE had fallen, so the read did not count. LE is now a kit delay
    cell longer.
+
+Read path at ss_cold
+   The macro bench at ss_cold was run with the stage edges of its first read of
+   word 0 measured at the far column (column 15), all at 50% of VDD. Before the
+   output-latch enable was moved the read took 2.95 ns, against the plan's budget
+   of 2.1 ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - Budget (ns)
+        - Measured (ns)
+      * - CLK to WLEN
+        - 0.45
+        - 0.32
+      * - WLEN to the far end of the word line
+        - 0.55
+        - 0.63
+      * - Word-line pulse at the far end
+        - 0.25 to 0.35
+        - 0.61
+      * - Word line off to SAE
+        - in the pulse
+        - 0.37
+      * - SAE to SO
+        - 0.30
+        - 0.49
+      * - SO to Q (LE at 0.64 ns after SAE, Q last bit)
+        - 0.45
+        - 0.37
+
+   The pulse is the dummy row's own time, which sets the development (87 mV to
+   106 mV at SAE at ss_cold over the 30 samples). It is long because the 1.5 um
+   access devices give the word line 70 fF of gate load and slow its edges. LE was
+   the stage to take back: it opened one delay cell after SAE, 0.15 ns after SO had
+   risen, so the output latch waited for nothing. LE now opens with SAE and closes
+   at the same time as before. SO and SOB are both low until the amplifier decides,
+   and the latch is set only by the side that rises, so an early LE cannot load a
+   wrong word. Access at ss_cold fell from 2.95 ns to 2.84 ns, and at tt from
+   1.89 ns to 1.79 ns. The slice at ss_cold still reads both words with SO and SOB
+   never high together. The sense amplifier's 0.49 ns (its StrongARM second stage
+   waits for the boost to end) stays over its 0.30 ns budget.
+
+Power-down next to an enabled edge
+   PD rising from 0.3 ns before to 0.2 ns after an enabled edge could set the sleep
+   latch before ACT was seen, so PDC cut the word line and WE short and a write
+   could be left half done. The sleep latch's set is now also gated by the clock
+   pulse (CLKPN), which holds it off until ACT has risen, and the reset of the
+   timing latches wins over FIRED in the far-end receiver, so a pulse cut short by
+   PDC cannot leave SAE armed. The power-down-entry bench (``pd_entry``) raises PD
+   1.0 ns after, 0.3 ns before and 0.2 ns after a write edge and a read edge, and
+   after an idle edge with CLK stopped high. In the whole schematic run every case
+   passed at every corner: the word written was whole or, with PD 0.3 ns ahead,
+   not written at all, and the word read was held on Q. The 208 cells that no case
+   writes kept their data.
+
+No power-up state
+   The benches preset the control latches, which hid that with ACTI set and PDCI
+   clear at power-up nothing clears the access latch. The start sequence of the
+   interface (PD high, one CLK edge with CEN high, then PD low and the first access
+   tWAKE later) now clears it, because the idle edge's clock pulse (IDLEP) also
+   resets ACT. The ``powerup`` bench starts from that worst state, set by .ic (ACTI
+   set, PDCI and the sleep latch clear, WLEN and FIRED low), and applies the
+   sequence. In the whole schematic run, at every corner the macro went to sleep, then read
+   word 9 and wrote and read back word 6 correctly.
 
 Sense amplifier
 ---------------
@@ -149,6 +231,55 @@ Outputs high after SAE fell
    Without resets on the latch's foot nodes, SO stayed high up to 0.9 ns after SAE
    fell. Both foot resets are kept.
 
+Offset and boost
+   The ``sa_offset`` bench finds each mismatch sample's input-referred offset by
+   bisection on the bit-line split, ten halvings from plus and minus 50 mV, with
+   each bit line a floating 55 fF so that kickback acts as in the column. The whole
+   schematic run gave the following, beside the slice's smallest differential at
+   SAE over the same 30 samples:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Worst offset (mV)
+        - Smallest differential (mV)
+        - Margin (mV)
+        - Boost (ps)
+      * - tt
+        - 24.9
+        - 74.5
+        - 49.6
+        - 70 to 87
+      * - ss_cold
+        - 19.5
+        - 87.4
+        - 67.9
+        - 100 to 130
+      * - ff_hot
+        - 32.2
+        - 61.6
+        - 29.4
+        - 59 to 70
+      * - sf_cold
+        - 25.7
+        - 79.9
+        - 54.2
+        - 78 to 102
+      * - fs_hot
+        - 31.3
+        - 64.9
+        - 33.6
+        - 66 to 85
+
+   The margin is at least 29 mV at every corner, above the plan's 20 mV, and the
+   goal sense_margin_mv holds it there. The offset itself passes the plan's 25 mV
+   target only at tt, ss_cold and (nearly) sf_cold, so the row sense_offset is a
+   stretch row. The boost is longest at ss_cold, 130 ps in the slowest sample,
+   which the device note now gives. It was left at that length, since the reads at
+   ss_cold are correct in all 30 samples and a shorter boost slows the fast
+   corners' decision.
+
 Nominal SAE to SO or SOB is 0.25 ns at tt and 0.43 ns at ss_cold, and 0.49 ns in the
 slowest of 30 mismatch samples at ss_cold (block bench, 40 mV split).
 
@@ -166,12 +297,109 @@ have been made so far:
    draws no read current. The slice fell from 248 uW to 190 uW.
 3. The second cut of the sense amplifier described above.
 
+Sleep leakage
+-------------
+
+The stretch row sleep_leakage gives 17.4 nA a bit at ff_hot (1.32 V, 125 C)
+against 5 nA. A copy of the leakage bench with a 0 V source in each column's cell
+supply and one in the header's source split it as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - nA a bit
+   * - 256 cells
+     - 9.06
+   * - Header (40 um PMOS, off)
+     - 2.08
+   * - The rest on VDD (sense amplifiers, output latches, header logic, PDC)
+     - 6.28
+   * - Total
+     - 17.42
+
+The cells alone are above the 5 nA target, through their minimum-length
+pull-downs. Meeting the row would take longer pull-downs or a source bias on the
+array, both with a cost in read current and noise margin, so the row stays a
+printed stretch figure. The 6.3 nA of the periphery on VDD was not split further.
+It holds the 16 sense amplifiers, the output latches, the header's logic and the
+PDC driver, and splitting it is the next step.
+
+Layout
+------
+
+Bit cell taller than planned
+   The first cell of 2.62 um failed DRC alone (pSD.j) and had no tie. Each cell now
+   carries a substrate tie butted to each pull-down source and an NWell tie butted to
+   each pull-up source, and the word line runs on Metal3, which frees Metal2 for one
+   VDD and two VSS tracks through the whole array. The cell is 2.76 um tall and the
+   bit line 44 um long.
+
+Precharge pSD at the column edge
+   The precharge passed its own DRC, but its pSD came to 0.01 um from each side, so
+   two columns 3.0 um apart stood 0.02 um apart against pSD.b (0.31 um). The PMOS
+   row now sits 0.47 um inside each edge.
+
+nBuLay under the latch and amplifier wells
+   Magic's ntap and ptap types wrote Substrate and nBuLay layers into the GDS, with
+   an nBuLay under the whole well, which broke NBL.e and added a parasitic pnp in
+   LVS. The ties are drawn as plain nsd and psd.
+
+Read decided by the enable's kick
+   In the first extracted column every read gave the stored value's complement.
+   SAE's Metal3 line ran over the first stage's OUT track and coupled 1.67 fF to
+   it, against 0.34 fF to DIODE, and SAEB coupled 0.66 fF to DIODE. When SAE rose,
+   OUT was kicked up and DIODE down, 63 mV apart 0.1 ns later at tt, and the latch
+   decided on that instead of the bit lines. SAE and SAEB now run on Metal1 at the
+   block's edges, with a matching SAE stub on the other lane, so each of OUT and
+   DIODE sees 1.17 fF to 1.18 fF of SAE and under 0.07 fF of SAEB. That alone still
+   read a 0 as 1 at tt and ss_cold. DECA ran on the middle Metal2 track between the
+   two latch foot tracks (0.38 fF and 0.34 fF to them, against 0.01 fF and 0.14 fF
+   for DECB), so the falling feet pulled DECA down and the latch favoured OUT. DECA
+   now leaves along the left edge on Metal1 and joins the middle track below the
+   feet. Both reads are then correct at tt, ss_cold and ff_hot.
+
+Column alone
+   The column's own bench (``benches/column.sp``) reads a 0 and a 1 with a fixed
+   0.3 ns word-line pulse through 1 kohm and SAE and LE from ideal edges. On the
+   extracted column (``signoff run signoff/sram_column.toml``) it gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Reads
+        - Differential at SAE (mV)
+        - SAE to Q (ns)
+      * - tt
+        - 2
+        - 50.1
+        - 0.60
+      * - ss_cold
+        - 2
+        - 36.2
+        - 1.10
+      * - ff_hot
+        - 2
+        - 53.6
+        - 0.43
+
+   The same bench on the column's schematic gave 68.4 mV and 0.49 ns at tt and
+   50.2 mV and 0.82 ns at ss_cold. A row holding the fixed-pulse differential to
+   40 mV was tried and dropped before it landed, because the macro's self-timed
+   pulse at ss_cold is 0.61 ns, twice the bench's, so the figure says nothing of the
+   macro's margin. The macro's own rows judge the differential with the extracted
+   column. The column's own row counts the two reads.
+
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the shortest benches (snm and slice, nominal models) at
-corners that the specification's ranges allow but the locked corners do not cover.
-Every read was correct and both outputs never rose together. The run gave:
+``make crossings`` runs the cell bench (snm) and the one-column slice at corners
+that the specification's ranges allow but the locked corners do not cover, at
+nominal process, outside CI. The run of 2026-12-24 used the schematic netlists with
+the output-latch enable at SAE and the column's schematic, which leaves out the
+bit-line wiring that the extracted column carries. Every read was correct and SO and SOB were never high together at every
+crossing, so no block needed mending:
 
 .. list-table::
    :header-rows: 1
@@ -180,41 +408,47 @@ Every read was correct and both outputs never rose together. The run gave:
      - Process, supply, temperature, passives
      - SNM (mV)
      - Flip (ns)
-     - Differential at SAE (mV)
+     - Smallest differential at SAE (mV)
+     - Bit line at the next word line, less VDDP (mV)
    * - ss_cold_high
      - ss, 1.32 V, -40 C, wcs
      - 405
-     - 0.41
-     - 84
+     - 0.36
+     - 116
+     - -39
    * - ss_hot
      - ss, 1.08 V, 125 C, wcs
      - 301
-     - 0.78
-     - 59
+     - 0.68
+     - 76
+     - -35
    * - ff_hot_low
      - ff, 1.08 V, 125 C, bcs
      - 243
-     - 0.60
-     - 69
+     - 0.57
+     - 74
+     - -36
    * - ff_cold
      - ff, 1.32 V, -40 C, bcs
      - 347
-     - 0.30
-     - 112
+     - 0.28
+     - 115
+     - -42
    * - ff_passives_wcs
      - ff, 1.32 V, 125 C, wcs
      - 285
-     - 0.56
-     - 65
+     - 0.53
+     - 78
+     - -46
    * - ss_passives_bcs
      - ss, 1.08 V, -40 C, bcs
      - 310
-     - 0.49
-     - 101
+     - 0.42
+     - 115
+     - -29
 
-ss_hot gives the slowest write of all, 0.78 ns without mismatch, so it is the case
-to watch when the write path changes. No mismatch run has been made at the
-crossings.
+ss_hot gives the slowest write, 0.68 ns without mismatch, so it is the case to
+watch when the write path changes. No mismatch run was made at the crossings.
 
 Simulator settings
 ------------------
@@ -232,9 +466,35 @@ Planted fault judged as no catch
    cell with one stable state too.
 
 Runs that did not finish
-   In the whole run, the macro bench at tt and sf_cold, the wake bench at ff_hot and
-   three slice samples (ff_hot, sf_cold and ss_cold) passed their time limits. At
-   sf_cold the operating point stayed in gmin stepping. At tt it converged, but the
-   transient advanced only about 12 ns in 30 minutes, against 7 minutes for the
-   whole deck in an earlier run of the same bench. The cause is not found yet, and
-   these rows stand in ``signoff/pending``.
+   In the whole run of the first cut, with ngspice's default sparse solver, the
+   macro bench at tt and sf_cold, the wake bench at ff_hot and three slice samples
+   passed their time limits, and at sf_cold the operating point stayed in gmin
+   stepping. Every transient bench now runs with KLU (``klu`` in the
+   configuration's spice options) and one thread, and every run of the whole
+   schematic run finished. The two solvers were compared on the present netlists:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Sparse
+        - KLU
+      * - slice, tt, nominal (every printed figure)
+        - same to the five digits printed, 67 s
+        - same, 56 s
+      * - macro, ss_cold (bits, access, VDDP droop, power)
+        - 64, 2.8424 ns, 3.6224%, 243.09 uW, 534 s
+        - 64, 2.8424 ns, 3.6224%, 243.09 uW, time not taken
+
+   Times are wall times of ``signoff sim`` on a loaded machine. The KLU macro run
+   is the stage-split run of the next section, on the same netlists, whose time was
+   not taken. At the same load the whole macro bench with KLU took about 5 minutes
+   at every corner in the whole schematic run. The sense
+   amplifier's noise, if a .noise deck is added, keeps the sparse solver in its own
+   deck, because KLU breaks .noise.
+
+Time step of the long benches
+   The transient benches give ngspice a print step of 50 ps, which is also its
+   largest internal step. A step of 250 ps cut the macro bench at tt from 299 s to
+   249 s but moved access from 1.794 ns to 1.851 ns and power from 317.8 uW to
+   320.7 uW, so 50 ps is kept.

@@ -4,8 +4,9 @@ Design review
 The plan of sram16x16 was reviewed against its specification before design work
 began, and again by a second reading of the plan (cases R2). The changes that the
 first cut made to the plan were then reviewed in the same way, by reading and hand
-arithmetic only (cases R3). Each case below failed for the plan or the design as it
-stood. The table gives the fix that the design carries and the bench or
+arithmetic only (cases R3), and the first cut itself was reviewed with its
+netlists, slice waveforms and whole run (cases R4). Each case below failed for the
+plan or the design as it stood. The table gives the fix that the design carries and the bench or
 run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``.
 
 .. list-table::
@@ -128,34 +129,80 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        latch sets before ACT is seen, and PDC cuts the word line and WE short, so a
        write can be dropped or only partly written.
      - major
-     - Not fixed yet. The datasheet states a PD window around enabled edges. The
-       circuit fix is to let the clock pulse hold off the sleep latch and to make
-       the timing-latch reset win over FIRED.
-     - Listed in ``signoff/pending`` (pd_edge_window), with wake cases at
-       edge - 0.3 ns and edge + 0.2 ns still to be added.
+     - The clock pulse (CLKPN) holds off the sleep latch's set until ACT has risen,
+       and the timing-latch reset wins over FIRED in the far-end receiver. No PD
+       window remains around an enabled edge.
+     - Rows write_held_through_power_down, pd_before_write_whole, pd_after_write,
+       read_held_through_power_down, pd_before_read_whole, pd_after_read and
+       power_down_entry_retention (``pd_entry``, PD at edge + 1.0 ns, - 0.3 ns and
+       + 0.2 ns), met at every corner.
    * - R3.2
      - Q holding through a real VDDP collapse is not tested: the awake case sleeps
        only 6.5 ns, and the asleep cases start with Q low and read all ones.
      - major
-     - Not fixed yet. The asleep cases must preset a mixed Q word, check it before
-       the first read and read its complement.
-     - Listed in ``signoff/pending`` (q_hold_collapsed_vddp).
+     - The asleep cases of the wake bench preset Q to 3CA5, check it just before the
+       first read after wake, and read C35A, which changes every Q bit.
+     - Row q_held_asleep (16 bits in every case) and rows wake and wake_retention.
    * - R3.3
      - The slice's word-line loads have source and drain at VDDP, so they present
        about 30 fF less than 15 real columns and the slice's real row gets a longer
        pulse than the macro's.
      - minor
-     - Not fixed yet. Tie one load device per column to VSS or use real cells.
-     - Listed in ``signoff/pending`` (slice_word_line_load).
+     - Each absent column puts two access devices on the word line, one with its
+       source at VSS and one at VDD, as a cell storing 0 on one side and 1 on the
+       other.
+     - The slice rows (bl_differential, bl_differential_min, read_mismatch,
+       write_mismatch), 30 samples at every corner.
    * - R3.4
      - The 4.55 um square MIM capacitor does not fit the 2.5 um column pitch, and
        some comments still assume a 30 fF bit line (about 55 fF now).
      - minor
-     - Reshape the capacitor along the column when the column is drawn.
-     - Listed with the column layout in ``signoff/pending``.
+     - The capacitor is replaced (R4.2). The precharge and write-driver notes give
+       measured figures: a written bit line is back within 33 mV of VDDP when the
+       next word line rises at 100 MHz at ss_cold, and the slowest flip at ss_cold
+       is 0.50 ns.
+     - The slice's printed ``bl_restore_mv`` (-33 mV at ss_cold, -52 mV at ff_hot,
+       worst samples) and row write_mismatch.
    * - R3.5
      - With CLK high shorter than about 3.5 ns at ss_hot, the write row is still up
        when the input latches reopen.
      - minor
      - The datasheet states a minimum CLK high time of 4.5 ns.
      - README interface section.
+   * - R4.1
+     - No power-up state: with ACTI set and PDCI clear at power-up nothing clears
+       the access latch, so the bit lines are never precharged and PD is ignored.
+     - major
+     - A start sequence, stated in the README: PD high, one CLK edge with CEN high,
+       then PD low, and the first access tWAKE later. The idle edge's clock pulse
+       also resets ACT.
+     - Rows powerup_sleep, powerup_read and powerup_write_read (``powerup``, from
+       ACTI set and PDCI clear), met at every corner.
+   * - R4.2
+     - A MIM per bit line cannot be drawn at the column pitch, and a reshaped one
+       fails LVS against the square one.
+     - major
+     - Each bit line carries the gate of a 1.65 um by 1.5 um sg13_lv_nmos (32 fF at
+       1.2 V) in the precharge block, drawn at the 3.0 um pitch.
+     - The column's drc and lvs in ``signoff/sram_column.toml``, and the slice and
+       macro rows on the new scheme.
+   * - R4.3
+     - Sense amplifier offset never measured, and the boost longer than its note.
+     - minor
+     - A bisection bench finds each sample's offset. The boost's note gives 60 ps
+       (ff_hot) to 130 ps (ss_cold).
+     - Stretch row sense_offset (``sa_offset``, 30 samples, every corner), row
+       bl_differential_min and the goal sense_margin_mv (smallest differential less
+       the worst offset, at least 20 mV).
+   * - R4.4
+     - Verification stalled on the solver.
+     - major
+     - KLU and one thread for every transient bench.
+     - Every run of the whole run finishes, and the README's run-time table.
+   * - R4.5
+     - Schematics and benches a designer cannot read.
+     - minor
+     - The six analog leaves are drawn xschem schematics, and the wake, power-down
+       entry, power-up and macro decks are written by hand, with per-bit probes
+       from .control loops and short includes.
+     - ``make netlists`` and ``make check-typeout``, and the benches themselves.

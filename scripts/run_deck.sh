@@ -10,12 +10,17 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
 echo "set num_threads=1" >> "$folder/.spiceinit"
 
 # assemble corner, kit cells, blocks and deck
+# The column is its extraction (signoff extract), whose flat net names the benches probe.
+[ -s "$root/build/extracted/sram_column.spice" ] || { echo "run_deck: no extracted column, run signoff extract signoff/sram_column.toml"; exit 1; }
 {
   "$root/scripts/corner_header.sh" "$corner"
-  echo ".option rshunt=1e12"
+  echo ".option rshunt=1e12 klu"
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-  for netlist in "$root"/build/sram_*.spice; do echo ".include $netlist"; done
-  sed "1d; s@^.include spice/@.include $root/spice/@" "$root/$deck"
+  for netlist in "$root"/build/sram_*.spice; do
+    [ "$netlist" = "$root/build/sram_column.spice" ] || echo ".include $netlist"
+  done
+  sed "1d; s@^.include spice/sram_column.spice@.include $root/build/extracted/sram_column.spice@;
+       s@^.include spice/@.include $root/spice/@" "$root/$deck"
 } > "$folder/run.sp"
 
 # run and print the figures

@@ -2,10 +2,10 @@
 .subckt sram16x16 CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD VDD VSS
 
 * header and power-down sequencing
-xheader PD CLK ACT PDC VDD VDDP VSS sram_header
+xheader PD CLK ACT CLKPN PDC VDD VDDP VSS sram_header
 
 * input latches, clock pulse and access control
-xctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLON PREON PDC AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WEL WLEN PRE_N WE ACT VDDP VSS sram_ctrl
+xctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLON PREON PDC AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WEL WLEN PRE_N WE ACT CLKPN VDDP VSS sram_ctrl
 
 * decoder and word-line drivers
 xdecoder AL0 AL1 AL2 AL3 WLEN WLON PDC WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS sram_decoder
@@ -33,517 +33,261 @@ xdummy_c15 VSS VDDP DWL_c15 VDD VSS sram_bitcell
 
 * word-line wire estimate and far loads
 rw_WL0_c0 WL0 WL0_c0 1.5
-cw_WL0_c0 WL0_c0 VSS 0.5f
 rw_WL0_c1 WL0_c0 WL0_c1 1.5
-cw_WL0_c1 WL0_c1 VSS 0.5f
 rw_WL0_c2 WL0_c1 WL0_c2 1.5
-cw_WL0_c2 WL0_c2 VSS 0.5f
 rw_WL0_c3 WL0_c2 WL0_c3 1.5
-cw_WL0_c3 WL0_c3 VSS 0.5f
 rw_WL0_c4 WL0_c3 WL0_c4 1.5
-cw_WL0_c4 WL0_c4 VSS 0.5f
 rw_WL0_c5 WL0_c4 WL0_c5 1.5
-cw_WL0_c5 WL0_c5 VSS 0.5f
 rw_WL0_c6 WL0_c5 WL0_c6 1.5
-cw_WL0_c6 WL0_c6 VSS 0.5f
 rw_WL0_c7 WL0_c6 WL0_c7 1.5
-cw_WL0_c7 WL0_c7 VSS 0.5f
 rw_WL0_c8 WL0_c7 WL0_c8 1.5
-cw_WL0_c8 WL0_c8 VSS 0.5f
 rw_WL0_c9 WL0_c8 WL0_c9 1.5
-cw_WL0_c9 WL0_c9 VSS 0.5f
 rw_WL0_c10 WL0_c9 WL0_c10 1.5
-cw_WL0_c10 WL0_c10 VSS 0.5f
 rw_WL0_c11 WL0_c10 WL0_c11 1.5
-cw_WL0_c11 WL0_c11 VSS 0.5f
 rw_WL0_c12 WL0_c11 WL0_c12 1.5
-cw_WL0_c12 WL0_c12 VSS 0.5f
 rw_WL0_c13 WL0_c12 WL0_c13 1.5
-cw_WL0_c13 WL0_c13 VSS 0.5f
 rw_WL0_c14 WL0_c13 WL0_c14 1.5
-cw_WL0_c14 WL0_c14 VSS 0.5f
 rw_WL0_c15 WL0_c14 WL0_c15 1.5
-cw_WL0_c15 WL0_c15 VSS 0.5f
 rw_WL1_c0 WL1 WL1_c0 1.5
-cw_WL1_c0 WL1_c0 VSS 0.5f
 rw_WL1_c1 WL1_c0 WL1_c1 1.5
-cw_WL1_c1 WL1_c1 VSS 0.5f
 rw_WL1_c2 WL1_c1 WL1_c2 1.5
-cw_WL1_c2 WL1_c2 VSS 0.5f
 rw_WL1_c3 WL1_c2 WL1_c3 1.5
-cw_WL1_c3 WL1_c3 VSS 0.5f
 rw_WL1_c4 WL1_c3 WL1_c4 1.5
-cw_WL1_c4 WL1_c4 VSS 0.5f
 rw_WL1_c5 WL1_c4 WL1_c5 1.5
-cw_WL1_c5 WL1_c5 VSS 0.5f
 rw_WL1_c6 WL1_c5 WL1_c6 1.5
-cw_WL1_c6 WL1_c6 VSS 0.5f
 rw_WL1_c7 WL1_c6 WL1_c7 1.5
-cw_WL1_c7 WL1_c7 VSS 0.5f
 rw_WL1_c8 WL1_c7 WL1_c8 1.5
-cw_WL1_c8 WL1_c8 VSS 0.5f
 rw_WL1_c9 WL1_c8 WL1_c9 1.5
-cw_WL1_c9 WL1_c9 VSS 0.5f
 rw_WL1_c10 WL1_c9 WL1_c10 1.5
-cw_WL1_c10 WL1_c10 VSS 0.5f
 rw_WL1_c11 WL1_c10 WL1_c11 1.5
-cw_WL1_c11 WL1_c11 VSS 0.5f
 rw_WL1_c12 WL1_c11 WL1_c12 1.5
-cw_WL1_c12 WL1_c12 VSS 0.5f
 rw_WL1_c13 WL1_c12 WL1_c13 1.5
-cw_WL1_c13 WL1_c13 VSS 0.5f
 rw_WL1_c14 WL1_c13 WL1_c14 1.5
-cw_WL1_c14 WL1_c14 VSS 0.5f
 rw_WL1_c15 WL1_c14 WL1_c15 1.5
-cw_WL1_c15 WL1_c15 VSS 0.5f
 rw_WL2_c0 WL2 WL2_c0 1.5
-cw_WL2_c0 WL2_c0 VSS 0.5f
 rw_WL2_c1 WL2_c0 WL2_c1 1.5
-cw_WL2_c1 WL2_c1 VSS 0.5f
 rw_WL2_c2 WL2_c1 WL2_c2 1.5
-cw_WL2_c2 WL2_c2 VSS 0.5f
 rw_WL2_c3 WL2_c2 WL2_c3 1.5
-cw_WL2_c3 WL2_c3 VSS 0.5f
 rw_WL2_c4 WL2_c3 WL2_c4 1.5
-cw_WL2_c4 WL2_c4 VSS 0.5f
 rw_WL2_c5 WL2_c4 WL2_c5 1.5
-cw_WL2_c5 WL2_c5 VSS 0.5f
 rw_WL2_c6 WL2_c5 WL2_c6 1.5
-cw_WL2_c6 WL2_c6 VSS 0.5f
 rw_WL2_c7 WL2_c6 WL2_c7 1.5
-cw_WL2_c7 WL2_c7 VSS 0.5f
 rw_WL2_c8 WL2_c7 WL2_c8 1.5
-cw_WL2_c8 WL2_c8 VSS 0.5f
 rw_WL2_c9 WL2_c8 WL2_c9 1.5
-cw_WL2_c9 WL2_c9 VSS 0.5f
 rw_WL2_c10 WL2_c9 WL2_c10 1.5
-cw_WL2_c10 WL2_c10 VSS 0.5f
 rw_WL2_c11 WL2_c10 WL2_c11 1.5
-cw_WL2_c11 WL2_c11 VSS 0.5f
 rw_WL2_c12 WL2_c11 WL2_c12 1.5
-cw_WL2_c12 WL2_c12 VSS 0.5f
 rw_WL2_c13 WL2_c12 WL2_c13 1.5
-cw_WL2_c13 WL2_c13 VSS 0.5f
 rw_WL2_c14 WL2_c13 WL2_c14 1.5
-cw_WL2_c14 WL2_c14 VSS 0.5f
 rw_WL2_c15 WL2_c14 WL2_c15 1.5
-cw_WL2_c15 WL2_c15 VSS 0.5f
 rw_WL3_c0 WL3 WL3_c0 1.5
-cw_WL3_c0 WL3_c0 VSS 0.5f
 rw_WL3_c1 WL3_c0 WL3_c1 1.5
-cw_WL3_c1 WL3_c1 VSS 0.5f
 rw_WL3_c2 WL3_c1 WL3_c2 1.5
-cw_WL3_c2 WL3_c2 VSS 0.5f
 rw_WL3_c3 WL3_c2 WL3_c3 1.5
-cw_WL3_c3 WL3_c3 VSS 0.5f
 rw_WL3_c4 WL3_c3 WL3_c4 1.5
-cw_WL3_c4 WL3_c4 VSS 0.5f
 rw_WL3_c5 WL3_c4 WL3_c5 1.5
-cw_WL3_c5 WL3_c5 VSS 0.5f
 rw_WL3_c6 WL3_c5 WL3_c6 1.5
-cw_WL3_c6 WL3_c6 VSS 0.5f
 rw_WL3_c7 WL3_c6 WL3_c7 1.5
-cw_WL3_c7 WL3_c7 VSS 0.5f
 rw_WL3_c8 WL3_c7 WL3_c8 1.5
-cw_WL3_c8 WL3_c8 VSS 0.5f
 rw_WL3_c9 WL3_c8 WL3_c9 1.5
-cw_WL3_c9 WL3_c9 VSS 0.5f
 rw_WL3_c10 WL3_c9 WL3_c10 1.5
-cw_WL3_c10 WL3_c10 VSS 0.5f
 rw_WL3_c11 WL3_c10 WL3_c11 1.5
-cw_WL3_c11 WL3_c11 VSS 0.5f
 rw_WL3_c12 WL3_c11 WL3_c12 1.5
-cw_WL3_c12 WL3_c12 VSS 0.5f
 rw_WL3_c13 WL3_c12 WL3_c13 1.5
-cw_WL3_c13 WL3_c13 VSS 0.5f
 rw_WL3_c14 WL3_c13 WL3_c14 1.5
-cw_WL3_c14 WL3_c14 VSS 0.5f
 rw_WL3_c15 WL3_c14 WL3_c15 1.5
-cw_WL3_c15 WL3_c15 VSS 0.5f
 rw_WL4_c0 WL4 WL4_c0 1.5
-cw_WL4_c0 WL4_c0 VSS 0.5f
 rw_WL4_c1 WL4_c0 WL4_c1 1.5
-cw_WL4_c1 WL4_c1 VSS 0.5f
 rw_WL4_c2 WL4_c1 WL4_c2 1.5
-cw_WL4_c2 WL4_c2 VSS 0.5f
 rw_WL4_c3 WL4_c2 WL4_c3 1.5
-cw_WL4_c3 WL4_c3 VSS 0.5f
 rw_WL4_c4 WL4_c3 WL4_c4 1.5
-cw_WL4_c4 WL4_c4 VSS 0.5f
 rw_WL4_c5 WL4_c4 WL4_c5 1.5
-cw_WL4_c5 WL4_c5 VSS 0.5f
 rw_WL4_c6 WL4_c5 WL4_c6 1.5
-cw_WL4_c6 WL4_c6 VSS 0.5f
 rw_WL4_c7 WL4_c6 WL4_c7 1.5
-cw_WL4_c7 WL4_c7 VSS 0.5f
 rw_WL4_c8 WL4_c7 WL4_c8 1.5
-cw_WL4_c8 WL4_c8 VSS 0.5f
 rw_WL4_c9 WL4_c8 WL4_c9 1.5
-cw_WL4_c9 WL4_c9 VSS 0.5f
 rw_WL4_c10 WL4_c9 WL4_c10 1.5
-cw_WL4_c10 WL4_c10 VSS 0.5f
 rw_WL4_c11 WL4_c10 WL4_c11 1.5
-cw_WL4_c11 WL4_c11 VSS 0.5f
 rw_WL4_c12 WL4_c11 WL4_c12 1.5
-cw_WL4_c12 WL4_c12 VSS 0.5f
 rw_WL4_c13 WL4_c12 WL4_c13 1.5
-cw_WL4_c13 WL4_c13 VSS 0.5f
 rw_WL4_c14 WL4_c13 WL4_c14 1.5
-cw_WL4_c14 WL4_c14 VSS 0.5f
 rw_WL4_c15 WL4_c14 WL4_c15 1.5
-cw_WL4_c15 WL4_c15 VSS 0.5f
 rw_WL5_c0 WL5 WL5_c0 1.5
-cw_WL5_c0 WL5_c0 VSS 0.5f
 rw_WL5_c1 WL5_c0 WL5_c1 1.5
-cw_WL5_c1 WL5_c1 VSS 0.5f
 rw_WL5_c2 WL5_c1 WL5_c2 1.5
-cw_WL5_c2 WL5_c2 VSS 0.5f
 rw_WL5_c3 WL5_c2 WL5_c3 1.5
-cw_WL5_c3 WL5_c3 VSS 0.5f
 rw_WL5_c4 WL5_c3 WL5_c4 1.5
-cw_WL5_c4 WL5_c4 VSS 0.5f
 rw_WL5_c5 WL5_c4 WL5_c5 1.5
-cw_WL5_c5 WL5_c5 VSS 0.5f
 rw_WL5_c6 WL5_c5 WL5_c6 1.5
-cw_WL5_c6 WL5_c6 VSS 0.5f
 rw_WL5_c7 WL5_c6 WL5_c7 1.5
-cw_WL5_c7 WL5_c7 VSS 0.5f
 rw_WL5_c8 WL5_c7 WL5_c8 1.5
-cw_WL5_c8 WL5_c8 VSS 0.5f
 rw_WL5_c9 WL5_c8 WL5_c9 1.5
-cw_WL5_c9 WL5_c9 VSS 0.5f
 rw_WL5_c10 WL5_c9 WL5_c10 1.5
-cw_WL5_c10 WL5_c10 VSS 0.5f
 rw_WL5_c11 WL5_c10 WL5_c11 1.5
-cw_WL5_c11 WL5_c11 VSS 0.5f
 rw_WL5_c12 WL5_c11 WL5_c12 1.5
-cw_WL5_c12 WL5_c12 VSS 0.5f
 rw_WL5_c13 WL5_c12 WL5_c13 1.5
-cw_WL5_c13 WL5_c13 VSS 0.5f
 rw_WL5_c14 WL5_c13 WL5_c14 1.5
-cw_WL5_c14 WL5_c14 VSS 0.5f
 rw_WL5_c15 WL5_c14 WL5_c15 1.5
-cw_WL5_c15 WL5_c15 VSS 0.5f
 rw_WL6_c0 WL6 WL6_c0 1.5
-cw_WL6_c0 WL6_c0 VSS 0.5f
 rw_WL6_c1 WL6_c0 WL6_c1 1.5
-cw_WL6_c1 WL6_c1 VSS 0.5f
 rw_WL6_c2 WL6_c1 WL6_c2 1.5
-cw_WL6_c2 WL6_c2 VSS 0.5f
 rw_WL6_c3 WL6_c2 WL6_c3 1.5
-cw_WL6_c3 WL6_c3 VSS 0.5f
 rw_WL6_c4 WL6_c3 WL6_c4 1.5
-cw_WL6_c4 WL6_c4 VSS 0.5f
 rw_WL6_c5 WL6_c4 WL6_c5 1.5
-cw_WL6_c5 WL6_c5 VSS 0.5f
 rw_WL6_c6 WL6_c5 WL6_c6 1.5
-cw_WL6_c6 WL6_c6 VSS 0.5f
 rw_WL6_c7 WL6_c6 WL6_c7 1.5
-cw_WL6_c7 WL6_c7 VSS 0.5f
 rw_WL6_c8 WL6_c7 WL6_c8 1.5
-cw_WL6_c8 WL6_c8 VSS 0.5f
 rw_WL6_c9 WL6_c8 WL6_c9 1.5
-cw_WL6_c9 WL6_c9 VSS 0.5f
 rw_WL6_c10 WL6_c9 WL6_c10 1.5
-cw_WL6_c10 WL6_c10 VSS 0.5f
 rw_WL6_c11 WL6_c10 WL6_c11 1.5
-cw_WL6_c11 WL6_c11 VSS 0.5f
 rw_WL6_c12 WL6_c11 WL6_c12 1.5
-cw_WL6_c12 WL6_c12 VSS 0.5f
 rw_WL6_c13 WL6_c12 WL6_c13 1.5
-cw_WL6_c13 WL6_c13 VSS 0.5f
 rw_WL6_c14 WL6_c13 WL6_c14 1.5
-cw_WL6_c14 WL6_c14 VSS 0.5f
 rw_WL6_c15 WL6_c14 WL6_c15 1.5
-cw_WL6_c15 WL6_c15 VSS 0.5f
 rw_WL7_c0 WL7 WL7_c0 1.5
-cw_WL7_c0 WL7_c0 VSS 0.5f
 rw_WL7_c1 WL7_c0 WL7_c1 1.5
-cw_WL7_c1 WL7_c1 VSS 0.5f
 rw_WL7_c2 WL7_c1 WL7_c2 1.5
-cw_WL7_c2 WL7_c2 VSS 0.5f
 rw_WL7_c3 WL7_c2 WL7_c3 1.5
-cw_WL7_c3 WL7_c3 VSS 0.5f
 rw_WL7_c4 WL7_c3 WL7_c4 1.5
-cw_WL7_c4 WL7_c4 VSS 0.5f
 rw_WL7_c5 WL7_c4 WL7_c5 1.5
-cw_WL7_c5 WL7_c5 VSS 0.5f
 rw_WL7_c6 WL7_c5 WL7_c6 1.5
-cw_WL7_c6 WL7_c6 VSS 0.5f
 rw_WL7_c7 WL7_c6 WL7_c7 1.5
-cw_WL7_c7 WL7_c7 VSS 0.5f
 rw_WL7_c8 WL7_c7 WL7_c8 1.5
-cw_WL7_c8 WL7_c8 VSS 0.5f
 rw_WL7_c9 WL7_c8 WL7_c9 1.5
-cw_WL7_c9 WL7_c9 VSS 0.5f
 rw_WL7_c10 WL7_c9 WL7_c10 1.5
-cw_WL7_c10 WL7_c10 VSS 0.5f
 rw_WL7_c11 WL7_c10 WL7_c11 1.5
-cw_WL7_c11 WL7_c11 VSS 0.5f
 rw_WL7_c12 WL7_c11 WL7_c12 1.5
-cw_WL7_c12 WL7_c12 VSS 0.5f
 rw_WL7_c13 WL7_c12 WL7_c13 1.5
-cw_WL7_c13 WL7_c13 VSS 0.5f
 rw_WL7_c14 WL7_c13 WL7_c14 1.5
-cw_WL7_c14 WL7_c14 VSS 0.5f
 rw_WL7_c15 WL7_c14 WL7_c15 1.5
-cw_WL7_c15 WL7_c15 VSS 0.5f
 rw_WL8_c0 WL8 WL8_c0 1.5
-cw_WL8_c0 WL8_c0 VSS 0.5f
 rw_WL8_c1 WL8_c0 WL8_c1 1.5
-cw_WL8_c1 WL8_c1 VSS 0.5f
 rw_WL8_c2 WL8_c1 WL8_c2 1.5
-cw_WL8_c2 WL8_c2 VSS 0.5f
 rw_WL8_c3 WL8_c2 WL8_c3 1.5
-cw_WL8_c3 WL8_c3 VSS 0.5f
 rw_WL8_c4 WL8_c3 WL8_c4 1.5
-cw_WL8_c4 WL8_c4 VSS 0.5f
 rw_WL8_c5 WL8_c4 WL8_c5 1.5
-cw_WL8_c5 WL8_c5 VSS 0.5f
 rw_WL8_c6 WL8_c5 WL8_c6 1.5
-cw_WL8_c6 WL8_c6 VSS 0.5f
 rw_WL8_c7 WL8_c6 WL8_c7 1.5
-cw_WL8_c7 WL8_c7 VSS 0.5f
 rw_WL8_c8 WL8_c7 WL8_c8 1.5
-cw_WL8_c8 WL8_c8 VSS 0.5f
 rw_WL8_c9 WL8_c8 WL8_c9 1.5
-cw_WL8_c9 WL8_c9 VSS 0.5f
 rw_WL8_c10 WL8_c9 WL8_c10 1.5
-cw_WL8_c10 WL8_c10 VSS 0.5f
 rw_WL8_c11 WL8_c10 WL8_c11 1.5
-cw_WL8_c11 WL8_c11 VSS 0.5f
 rw_WL8_c12 WL8_c11 WL8_c12 1.5
-cw_WL8_c12 WL8_c12 VSS 0.5f
 rw_WL8_c13 WL8_c12 WL8_c13 1.5
-cw_WL8_c13 WL8_c13 VSS 0.5f
 rw_WL8_c14 WL8_c13 WL8_c14 1.5
-cw_WL8_c14 WL8_c14 VSS 0.5f
 rw_WL8_c15 WL8_c14 WL8_c15 1.5
-cw_WL8_c15 WL8_c15 VSS 0.5f
 rw_WL9_c0 WL9 WL9_c0 1.5
-cw_WL9_c0 WL9_c0 VSS 0.5f
 rw_WL9_c1 WL9_c0 WL9_c1 1.5
-cw_WL9_c1 WL9_c1 VSS 0.5f
 rw_WL9_c2 WL9_c1 WL9_c2 1.5
-cw_WL9_c2 WL9_c2 VSS 0.5f
 rw_WL9_c3 WL9_c2 WL9_c3 1.5
-cw_WL9_c3 WL9_c3 VSS 0.5f
 rw_WL9_c4 WL9_c3 WL9_c4 1.5
-cw_WL9_c4 WL9_c4 VSS 0.5f
 rw_WL9_c5 WL9_c4 WL9_c5 1.5
-cw_WL9_c5 WL9_c5 VSS 0.5f
 rw_WL9_c6 WL9_c5 WL9_c6 1.5
-cw_WL9_c6 WL9_c6 VSS 0.5f
 rw_WL9_c7 WL9_c6 WL9_c7 1.5
-cw_WL9_c7 WL9_c7 VSS 0.5f
 rw_WL9_c8 WL9_c7 WL9_c8 1.5
-cw_WL9_c8 WL9_c8 VSS 0.5f
 rw_WL9_c9 WL9_c8 WL9_c9 1.5
-cw_WL9_c9 WL9_c9 VSS 0.5f
 rw_WL9_c10 WL9_c9 WL9_c10 1.5
-cw_WL9_c10 WL9_c10 VSS 0.5f
 rw_WL9_c11 WL9_c10 WL9_c11 1.5
-cw_WL9_c11 WL9_c11 VSS 0.5f
 rw_WL9_c12 WL9_c11 WL9_c12 1.5
-cw_WL9_c12 WL9_c12 VSS 0.5f
 rw_WL9_c13 WL9_c12 WL9_c13 1.5
-cw_WL9_c13 WL9_c13 VSS 0.5f
 rw_WL9_c14 WL9_c13 WL9_c14 1.5
-cw_WL9_c14 WL9_c14 VSS 0.5f
 rw_WL9_c15 WL9_c14 WL9_c15 1.5
-cw_WL9_c15 WL9_c15 VSS 0.5f
 rw_WL10_c0 WL10 WL10_c0 1.5
-cw_WL10_c0 WL10_c0 VSS 0.5f
 rw_WL10_c1 WL10_c0 WL10_c1 1.5
-cw_WL10_c1 WL10_c1 VSS 0.5f
 rw_WL10_c2 WL10_c1 WL10_c2 1.5
-cw_WL10_c2 WL10_c2 VSS 0.5f
 rw_WL10_c3 WL10_c2 WL10_c3 1.5
-cw_WL10_c3 WL10_c3 VSS 0.5f
 rw_WL10_c4 WL10_c3 WL10_c4 1.5
-cw_WL10_c4 WL10_c4 VSS 0.5f
 rw_WL10_c5 WL10_c4 WL10_c5 1.5
-cw_WL10_c5 WL10_c5 VSS 0.5f
 rw_WL10_c6 WL10_c5 WL10_c6 1.5
-cw_WL10_c6 WL10_c6 VSS 0.5f
 rw_WL10_c7 WL10_c6 WL10_c7 1.5
-cw_WL10_c7 WL10_c7 VSS 0.5f
 rw_WL10_c8 WL10_c7 WL10_c8 1.5
-cw_WL10_c8 WL10_c8 VSS 0.5f
 rw_WL10_c9 WL10_c8 WL10_c9 1.5
-cw_WL10_c9 WL10_c9 VSS 0.5f
 rw_WL10_c10 WL10_c9 WL10_c10 1.5
-cw_WL10_c10 WL10_c10 VSS 0.5f
 rw_WL10_c11 WL10_c10 WL10_c11 1.5
-cw_WL10_c11 WL10_c11 VSS 0.5f
 rw_WL10_c12 WL10_c11 WL10_c12 1.5
-cw_WL10_c12 WL10_c12 VSS 0.5f
 rw_WL10_c13 WL10_c12 WL10_c13 1.5
-cw_WL10_c13 WL10_c13 VSS 0.5f
 rw_WL10_c14 WL10_c13 WL10_c14 1.5
-cw_WL10_c14 WL10_c14 VSS 0.5f
 rw_WL10_c15 WL10_c14 WL10_c15 1.5
-cw_WL10_c15 WL10_c15 VSS 0.5f
 rw_WL11_c0 WL11 WL11_c0 1.5
-cw_WL11_c0 WL11_c0 VSS 0.5f
 rw_WL11_c1 WL11_c0 WL11_c1 1.5
-cw_WL11_c1 WL11_c1 VSS 0.5f
 rw_WL11_c2 WL11_c1 WL11_c2 1.5
-cw_WL11_c2 WL11_c2 VSS 0.5f
 rw_WL11_c3 WL11_c2 WL11_c3 1.5
-cw_WL11_c3 WL11_c3 VSS 0.5f
 rw_WL11_c4 WL11_c3 WL11_c4 1.5
-cw_WL11_c4 WL11_c4 VSS 0.5f
 rw_WL11_c5 WL11_c4 WL11_c5 1.5
-cw_WL11_c5 WL11_c5 VSS 0.5f
 rw_WL11_c6 WL11_c5 WL11_c6 1.5
-cw_WL11_c6 WL11_c6 VSS 0.5f
 rw_WL11_c7 WL11_c6 WL11_c7 1.5
-cw_WL11_c7 WL11_c7 VSS 0.5f
 rw_WL11_c8 WL11_c7 WL11_c8 1.5
-cw_WL11_c8 WL11_c8 VSS 0.5f
 rw_WL11_c9 WL11_c8 WL11_c9 1.5
-cw_WL11_c9 WL11_c9 VSS 0.5f
 rw_WL11_c10 WL11_c9 WL11_c10 1.5
-cw_WL11_c10 WL11_c10 VSS 0.5f
 rw_WL11_c11 WL11_c10 WL11_c11 1.5
-cw_WL11_c11 WL11_c11 VSS 0.5f
 rw_WL11_c12 WL11_c11 WL11_c12 1.5
-cw_WL11_c12 WL11_c12 VSS 0.5f
 rw_WL11_c13 WL11_c12 WL11_c13 1.5
-cw_WL11_c13 WL11_c13 VSS 0.5f
 rw_WL11_c14 WL11_c13 WL11_c14 1.5
-cw_WL11_c14 WL11_c14 VSS 0.5f
 rw_WL11_c15 WL11_c14 WL11_c15 1.5
-cw_WL11_c15 WL11_c15 VSS 0.5f
 rw_WL12_c0 WL12 WL12_c0 1.5
-cw_WL12_c0 WL12_c0 VSS 0.5f
 rw_WL12_c1 WL12_c0 WL12_c1 1.5
-cw_WL12_c1 WL12_c1 VSS 0.5f
 rw_WL12_c2 WL12_c1 WL12_c2 1.5
-cw_WL12_c2 WL12_c2 VSS 0.5f
 rw_WL12_c3 WL12_c2 WL12_c3 1.5
-cw_WL12_c3 WL12_c3 VSS 0.5f
 rw_WL12_c4 WL12_c3 WL12_c4 1.5
-cw_WL12_c4 WL12_c4 VSS 0.5f
 rw_WL12_c5 WL12_c4 WL12_c5 1.5
-cw_WL12_c5 WL12_c5 VSS 0.5f
 rw_WL12_c6 WL12_c5 WL12_c6 1.5
-cw_WL12_c6 WL12_c6 VSS 0.5f
 rw_WL12_c7 WL12_c6 WL12_c7 1.5
-cw_WL12_c7 WL12_c7 VSS 0.5f
 rw_WL12_c8 WL12_c7 WL12_c8 1.5
-cw_WL12_c8 WL12_c8 VSS 0.5f
 rw_WL12_c9 WL12_c8 WL12_c9 1.5
-cw_WL12_c9 WL12_c9 VSS 0.5f
 rw_WL12_c10 WL12_c9 WL12_c10 1.5
-cw_WL12_c10 WL12_c10 VSS 0.5f
 rw_WL12_c11 WL12_c10 WL12_c11 1.5
-cw_WL12_c11 WL12_c11 VSS 0.5f
 rw_WL12_c12 WL12_c11 WL12_c12 1.5
-cw_WL12_c12 WL12_c12 VSS 0.5f
 rw_WL12_c13 WL12_c12 WL12_c13 1.5
-cw_WL12_c13 WL12_c13 VSS 0.5f
 rw_WL12_c14 WL12_c13 WL12_c14 1.5
-cw_WL12_c14 WL12_c14 VSS 0.5f
 rw_WL12_c15 WL12_c14 WL12_c15 1.5
-cw_WL12_c15 WL12_c15 VSS 0.5f
 rw_WL13_c0 WL13 WL13_c0 1.5
-cw_WL13_c0 WL13_c0 VSS 0.5f
 rw_WL13_c1 WL13_c0 WL13_c1 1.5
-cw_WL13_c1 WL13_c1 VSS 0.5f
 rw_WL13_c2 WL13_c1 WL13_c2 1.5
-cw_WL13_c2 WL13_c2 VSS 0.5f
 rw_WL13_c3 WL13_c2 WL13_c3 1.5
-cw_WL13_c3 WL13_c3 VSS 0.5f
 rw_WL13_c4 WL13_c3 WL13_c4 1.5
-cw_WL13_c4 WL13_c4 VSS 0.5f
 rw_WL13_c5 WL13_c4 WL13_c5 1.5
-cw_WL13_c5 WL13_c5 VSS 0.5f
 rw_WL13_c6 WL13_c5 WL13_c6 1.5
-cw_WL13_c6 WL13_c6 VSS 0.5f
 rw_WL13_c7 WL13_c6 WL13_c7 1.5
-cw_WL13_c7 WL13_c7 VSS 0.5f
 rw_WL13_c8 WL13_c7 WL13_c8 1.5
-cw_WL13_c8 WL13_c8 VSS 0.5f
 rw_WL13_c9 WL13_c8 WL13_c9 1.5
-cw_WL13_c9 WL13_c9 VSS 0.5f
 rw_WL13_c10 WL13_c9 WL13_c10 1.5
-cw_WL13_c10 WL13_c10 VSS 0.5f
 rw_WL13_c11 WL13_c10 WL13_c11 1.5
-cw_WL13_c11 WL13_c11 VSS 0.5f
 rw_WL13_c12 WL13_c11 WL13_c12 1.5
-cw_WL13_c12 WL13_c12 VSS 0.5f
 rw_WL13_c13 WL13_c12 WL13_c13 1.5
-cw_WL13_c13 WL13_c13 VSS 0.5f
 rw_WL13_c14 WL13_c13 WL13_c14 1.5
-cw_WL13_c14 WL13_c14 VSS 0.5f
 rw_WL13_c15 WL13_c14 WL13_c15 1.5
-cw_WL13_c15 WL13_c15 VSS 0.5f
 rw_WL14_c0 WL14 WL14_c0 1.5
-cw_WL14_c0 WL14_c0 VSS 0.5f
 rw_WL14_c1 WL14_c0 WL14_c1 1.5
-cw_WL14_c1 WL14_c1 VSS 0.5f
 rw_WL14_c2 WL14_c1 WL14_c2 1.5
-cw_WL14_c2 WL14_c2 VSS 0.5f
 rw_WL14_c3 WL14_c2 WL14_c3 1.5
-cw_WL14_c3 WL14_c3 VSS 0.5f
 rw_WL14_c4 WL14_c3 WL14_c4 1.5
-cw_WL14_c4 WL14_c4 VSS 0.5f
 rw_WL14_c5 WL14_c4 WL14_c5 1.5
-cw_WL14_c5 WL14_c5 VSS 0.5f
 rw_WL14_c6 WL14_c5 WL14_c6 1.5
-cw_WL14_c6 WL14_c6 VSS 0.5f
 rw_WL14_c7 WL14_c6 WL14_c7 1.5
-cw_WL14_c7 WL14_c7 VSS 0.5f
 rw_WL14_c8 WL14_c7 WL14_c8 1.5
-cw_WL14_c8 WL14_c8 VSS 0.5f
 rw_WL14_c9 WL14_c8 WL14_c9 1.5
-cw_WL14_c9 WL14_c9 VSS 0.5f
 rw_WL14_c10 WL14_c9 WL14_c10 1.5
-cw_WL14_c10 WL14_c10 VSS 0.5f
 rw_WL14_c11 WL14_c10 WL14_c11 1.5
-cw_WL14_c11 WL14_c11 VSS 0.5f
 rw_WL14_c12 WL14_c11 WL14_c12 1.5
-cw_WL14_c12 WL14_c12 VSS 0.5f
 rw_WL14_c13 WL14_c12 WL14_c13 1.5
-cw_WL14_c13 WL14_c13 VSS 0.5f
 rw_WL14_c14 WL14_c13 WL14_c14 1.5
-cw_WL14_c14 WL14_c14 VSS 0.5f
 rw_WL14_c15 WL14_c14 WL14_c15 1.5
-cw_WL14_c15 WL14_c15 VSS 0.5f
 rw_WL15_c0 WL15 WL15_c0 1.5
-cw_WL15_c0 WL15_c0 VSS 0.5f
 rw_WL15_c1 WL15_c0 WL15_c1 1.5
-cw_WL15_c1 WL15_c1 VSS 0.5f
 rw_WL15_c2 WL15_c1 WL15_c2 1.5
-cw_WL15_c2 WL15_c2 VSS 0.5f
 rw_WL15_c3 WL15_c2 WL15_c3 1.5
-cw_WL15_c3 WL15_c3 VSS 0.5f
 rw_WL15_c4 WL15_c3 WL15_c4 1.5
-cw_WL15_c4 WL15_c4 VSS 0.5f
 rw_WL15_c5 WL15_c4 WL15_c5 1.5
-cw_WL15_c5 WL15_c5 VSS 0.5f
 rw_WL15_c6 WL15_c5 WL15_c6 1.5
-cw_WL15_c6 WL15_c6 VSS 0.5f
 rw_WL15_c7 WL15_c6 WL15_c7 1.5
-cw_WL15_c7 WL15_c7 VSS 0.5f
 rw_WL15_c8 WL15_c7 WL15_c8 1.5
-cw_WL15_c8 WL15_c8 VSS 0.5f
 rw_WL15_c9 WL15_c8 WL15_c9 1.5
-cw_WL15_c9 WL15_c9 VSS 0.5f
 rw_WL15_c10 WL15_c9 WL15_c10 1.5
-cw_WL15_c10 WL15_c10 VSS 0.5f
 rw_WL15_c11 WL15_c10 WL15_c11 1.5
-cw_WL15_c11 WL15_c11 VSS 0.5f
 rw_WL15_c12 WL15_c11 WL15_c12 1.5
-cw_WL15_c12 WL15_c12 VSS 0.5f
 rw_WL15_c13 WL15_c12 WL15_c13 1.5
-cw_WL15_c13 WL15_c13 VSS 0.5f
 rw_WL15_c14 WL15_c13 WL15_c14 1.5
-cw_WL15_c14 WL15_c14 VSS 0.5f
 rw_WL15_c15 WL15_c14 WL15_c15 1.5
-cw_WL15_c15 WL15_c15 VSS 0.5f
 
 * dummy-row wire estimate
 rw_DWL_c0 DWL DWL_c0 1.5
@@ -581,133 +325,69 @@ cw_DWL_c15 DWL_c15 VSS 0.5f
 
 * control-line wire estimates and far loads
 rw_PRE_N_c0 PRE_N PRE_N_c0 1.5
-cw_PRE_N_c0 PRE_N_c0 VSS 0.5f
 rw_PRE_N_c1 PRE_N_c0 PRE_N_c1 1.5
-cw_PRE_N_c1 PRE_N_c1 VSS 0.5f
 rw_PRE_N_c2 PRE_N_c1 PRE_N_c2 1.5
-cw_PRE_N_c2 PRE_N_c2 VSS 0.5f
 rw_PRE_N_c3 PRE_N_c2 PRE_N_c3 1.5
-cw_PRE_N_c3 PRE_N_c3 VSS 0.5f
 rw_PRE_N_c4 PRE_N_c3 PRE_N_c4 1.5
-cw_PRE_N_c4 PRE_N_c4 VSS 0.5f
 rw_PRE_N_c5 PRE_N_c4 PRE_N_c5 1.5
-cw_PRE_N_c5 PRE_N_c5 VSS 0.5f
 rw_PRE_N_c6 PRE_N_c5 PRE_N_c6 1.5
-cw_PRE_N_c6 PRE_N_c6 VSS 0.5f
 rw_PRE_N_c7 PRE_N_c6 PRE_N_c7 1.5
-cw_PRE_N_c7 PRE_N_c7 VSS 0.5f
 rw_PRE_N_c8 PRE_N_c7 PRE_N_c8 1.5
-cw_PRE_N_c8 PRE_N_c8 VSS 0.5f
 rw_PRE_N_c9 PRE_N_c8 PRE_N_c9 1.5
-cw_PRE_N_c9 PRE_N_c9 VSS 0.5f
 rw_PRE_N_c10 PRE_N_c9 PRE_N_c10 1.5
-cw_PRE_N_c10 PRE_N_c10 VSS 0.5f
 rw_PRE_N_c11 PRE_N_c10 PRE_N_c11 1.5
-cw_PRE_N_c11 PRE_N_c11 VSS 0.5f
 rw_PRE_N_c12 PRE_N_c11 PRE_N_c12 1.5
-cw_PRE_N_c12 PRE_N_c12 VSS 0.5f
 rw_PRE_N_c13 PRE_N_c12 PRE_N_c13 1.5
-cw_PRE_N_c13 PRE_N_c13 VSS 0.5f
 rw_PRE_N_c14 PRE_N_c13 PRE_N_c14 1.5
-cw_PRE_N_c14 PRE_N_c14 VSS 0.5f
 rw_PRE_N_c15 PRE_N_c14 PRE_N_c15 1.5
-cw_PRE_N_c15 PRE_N_c15 VSS 0.5f
 rw_WE_c0 WE WE_c0 1.5
-cw_WE_c0 WE_c0 VSS 0.5f
 rw_WE_c1 WE_c0 WE_c1 1.5
-cw_WE_c1 WE_c1 VSS 0.5f
 rw_WE_c2 WE_c1 WE_c2 1.5
-cw_WE_c2 WE_c2 VSS 0.5f
 rw_WE_c3 WE_c2 WE_c3 1.5
-cw_WE_c3 WE_c3 VSS 0.5f
 rw_WE_c4 WE_c3 WE_c4 1.5
-cw_WE_c4 WE_c4 VSS 0.5f
 rw_WE_c5 WE_c4 WE_c5 1.5
-cw_WE_c5 WE_c5 VSS 0.5f
 rw_WE_c6 WE_c5 WE_c6 1.5
-cw_WE_c6 WE_c6 VSS 0.5f
 rw_WE_c7 WE_c6 WE_c7 1.5
-cw_WE_c7 WE_c7 VSS 0.5f
 rw_WE_c8 WE_c7 WE_c8 1.5
-cw_WE_c8 WE_c8 VSS 0.5f
 rw_WE_c9 WE_c8 WE_c9 1.5
-cw_WE_c9 WE_c9 VSS 0.5f
 rw_WE_c10 WE_c9 WE_c10 1.5
-cw_WE_c10 WE_c10 VSS 0.5f
 rw_WE_c11 WE_c10 WE_c11 1.5
-cw_WE_c11 WE_c11 VSS 0.5f
 rw_WE_c12 WE_c11 WE_c12 1.5
-cw_WE_c12 WE_c12 VSS 0.5f
 rw_WE_c13 WE_c12 WE_c13 1.5
-cw_WE_c13 WE_c13 VSS 0.5f
 rw_WE_c14 WE_c13 WE_c14 1.5
-cw_WE_c14 WE_c14 VSS 0.5f
 rw_WE_c15 WE_c14 WE_c15 1.5
-cw_WE_c15 WE_c15 VSS 0.5f
 rw_SAE_c0 SAE SAE_c0 1.5
-cw_SAE_c0 SAE_c0 VSS 0.5f
 rw_SAE_c1 SAE_c0 SAE_c1 1.5
-cw_SAE_c1 SAE_c1 VSS 0.5f
 rw_SAE_c2 SAE_c1 SAE_c2 1.5
-cw_SAE_c2 SAE_c2 VSS 0.5f
 rw_SAE_c3 SAE_c2 SAE_c3 1.5
-cw_SAE_c3 SAE_c3 VSS 0.5f
 rw_SAE_c4 SAE_c3 SAE_c4 1.5
-cw_SAE_c4 SAE_c4 VSS 0.5f
 rw_SAE_c5 SAE_c4 SAE_c5 1.5
-cw_SAE_c5 SAE_c5 VSS 0.5f
 rw_SAE_c6 SAE_c5 SAE_c6 1.5
-cw_SAE_c6 SAE_c6 VSS 0.5f
 rw_SAE_c7 SAE_c6 SAE_c7 1.5
-cw_SAE_c7 SAE_c7 VSS 0.5f
 rw_SAE_c8 SAE_c7 SAE_c8 1.5
-cw_SAE_c8 SAE_c8 VSS 0.5f
 rw_SAE_c9 SAE_c8 SAE_c9 1.5
-cw_SAE_c9 SAE_c9 VSS 0.5f
 rw_SAE_c10 SAE_c9 SAE_c10 1.5
-cw_SAE_c10 SAE_c10 VSS 0.5f
 rw_SAE_c11 SAE_c10 SAE_c11 1.5
-cw_SAE_c11 SAE_c11 VSS 0.5f
 rw_SAE_c12 SAE_c11 SAE_c12 1.5
-cw_SAE_c12 SAE_c12 VSS 0.5f
 rw_SAE_c13 SAE_c12 SAE_c13 1.5
-cw_SAE_c13 SAE_c13 VSS 0.5f
 rw_SAE_c14 SAE_c13 SAE_c14 1.5
-cw_SAE_c14 SAE_c14 VSS 0.5f
 rw_SAE_c15 SAE_c14 SAE_c15 1.5
-cw_SAE_c15 SAE_c15 VSS 0.5f
 rw_LE_c0 LE LE_c0 1.5
-cw_LE_c0 LE_c0 VSS 0.5f
 rw_LE_c1 LE_c0 LE_c1 1.5
-cw_LE_c1 LE_c1 VSS 0.5f
 rw_LE_c2 LE_c1 LE_c2 1.5
-cw_LE_c2 LE_c2 VSS 0.5f
 rw_LE_c3 LE_c2 LE_c3 1.5
-cw_LE_c3 LE_c3 VSS 0.5f
 rw_LE_c4 LE_c3 LE_c4 1.5
-cw_LE_c4 LE_c4 VSS 0.5f
 rw_LE_c5 LE_c4 LE_c5 1.5
-cw_LE_c5 LE_c5 VSS 0.5f
 rw_LE_c6 LE_c5 LE_c6 1.5
-cw_LE_c6 LE_c6 VSS 0.5f
 rw_LE_c7 LE_c6 LE_c7 1.5
-cw_LE_c7 LE_c7 VSS 0.5f
 rw_LE_c8 LE_c7 LE_c8 1.5
-cw_LE_c8 LE_c8 VSS 0.5f
 rw_LE_c9 LE_c8 LE_c9 1.5
-cw_LE_c9 LE_c9 VSS 0.5f
 rw_LE_c10 LE_c9 LE_c10 1.5
-cw_LE_c10 LE_c10 VSS 0.5f
 rw_LE_c11 LE_c10 LE_c11 1.5
-cw_LE_c11 LE_c11 VSS 0.5f
 rw_LE_c12 LE_c11 LE_c12 1.5
-cw_LE_c12 LE_c12 VSS 0.5f
 rw_LE_c13 LE_c12 LE_c13 1.5
-cw_LE_c13 LE_c13 VSS 0.5f
 rw_LE_c14 LE_c13 LE_c14 1.5
-cw_LE_c14 LE_c14 VSS 0.5f
 rw_LE_c15 LE_c14 LE_c15 1.5
-cw_LE_c15 LE_c15 VSS 0.5f
 
 * columns
 xcolumn0 WL0_c0 WL1_c0 WL2_c0 WL3_c0 WL4_c0 WL5_c0 WL6_c0 WL7_c0 WL8_c0 WL9_c0 WL10_c0 WL11_c0 WL12_c0 WL13_c0 WL14_c0 WL15_c0 PRE_N_c0 WE_c0 DL0 SAE_c0 LE_c0 Q0 VDD VDDP VSS sram_column

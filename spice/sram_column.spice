@@ -19,10 +19,6 @@ xcell13 BL BLB WL13 VDD VSS sram_bitcell
 xcell14 BL BLB WL14 VDD VSS sram_bitcell
 xcell15 BL BLB WL15 VDD VSS sram_bitcell
 
-* wire estimate, 42 um of Metal2 at 0.2 fF/um on each bit line
-cwire_bl BL VSS 8.4f
-cwire_blb BLB VSS 8.4f
-
 * periphery, on VDDP
 xpre BL BLB PRE_N VDDP VSS sram_precharge
 xwrite BL BLB DL WE VDDP VSS sram_write_driver

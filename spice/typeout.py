@@ -11,17 +11,25 @@ ROWS = 16
 COLUMNS = 16
 ADDRESS_BITS = 4
 
-# wire estimate per column pitch (2.5 um of Metal1 or Metal2)
+# wire estimate per column pitch (3.0 um of Metal3)
+# A drawn column carries its own piece of every line in its extraction, so the
+# capacitance goes only where a column is absent.
 SEGMENT_OHMS = 1.5
 SEGMENT_FARADS = "0.5f"
 
-# gate loads that one column puts on each horizontal line, from the block sizes
-WORD_LINE_LOAD = ["sg13_lv_nmos w=0.30u l=1.50u", "VDDP", "VSS"]
+# gate loads that one column puts on each horizontal line, from the block sizes, as
+# device, drain, source and bulk
+# A row's two access devices see a cell storing 0 on one side and 1 on the other, so
+# one inverts and draws read current from the precharge level like a real cell.
+WORD_LINE_LOADS = [["sg13_lv_nmos w=0.15u l=1.50u", "VDDP", "VSS", "VSS"],
+                   ["sg13_lv_nmos w=0.15u l=1.50u", "VDDP", "VDD", "VSS"]]
 COLUMN_LOADS = {
-    "PRE_N": [["sg13_lv_pmos w=1.50u l=0.13u", "VDDP", "VDDP"]],
-    "WE": [["sg13_lv_nmos w=3.30u l=0.13u", "VSS", "VSS"], ["sg13_lv_pmos w=0.60u l=0.13u", "VDDP", "VDDP"]],
-    "SAE": [["sg13_lv_nmos w=5.45u l=0.13u", "VSS", "VSS"], ["sg13_lv_pmos w=1.20u l=0.13u", "VDDP", "VDDP"]],
-    "LE": [["sg13_lv_nmos w=1.20u l=0.13u", "VSS", "VSS"]],
+    "PRE_N": [["sg13_lv_pmos w=1.50u l=0.13u", "VDDP", "VDDP", "VDDP"]],
+    "WE": [["sg13_lv_nmos w=3.30u l=0.13u", "VSS", "VSS", "VSS"],
+           ["sg13_lv_pmos w=0.60u l=0.13u", "VDDP", "VDDP", "VDDP"]],
+    "SAE": [["sg13_lv_nmos w=5.45u l=0.13u", "VSS", "VSS", "VSS"],
+            ["sg13_lv_pmos w=1.20u l=0.13u", "VDD", "VDD", "VDD"]],
+    "LE": [["sg13_lv_nmos w=1.20u l=0.13u", "VSS", "VSS", "VSS"]],
 }
 
 
@@ -35,16 +43,17 @@ def ports(real_columns):
     return ["CLK", "CEN", "WEN"] + names("A", ADDRESS_BITS) + data + outputs + ["PD", "VDD", "VSS"]
 
 
-def wire(lines, net, real_columns, loaded=True, loads=None):
+def wire(lines, net, real_columns, loaded=True, loads=None, drawn=True):
     # run one horizontal line across the columns as an RC ladder
     previous = net
     for column in range(COLUMNS):
         node = f"{net}_c{column}"
         lines.append(f"rw_{net}_c{column} {previous} {node} {SEGMENT_OHMS}")
-        lines.append(f"cw_{net}_c{column} {node} VSS {SEGMENT_FARADS}")
+        if not (drawn and column in real_columns):
+            lines.append(f"cw_{net}_c{column} {node} VSS {SEGMENT_FARADS}")
         if loaded and column not in real_columns:
-            for index, (device, drain, bulk) in enumerate(loads):
-                lines.append(f"xload_{net}_c{column}_{index} {drain} {node} {drain} {bulk} {device}")
+            for index, (device, drain, source, bulk) in enumerate(loads):
+                lines.append(f"xload_{net}_c{column}_{index} {drain} {node} {source} {bulk} {device}")
         previous = node
 
 
@@ -54,11 +63,11 @@ def typeout(name, real_columns):
     word_lines = names("WL", ROWS)
 
     lines += ["* header and power-down sequencing",
-              "xheader PD CLK ACT PDC VDD VDDP VSS sram_header", ""]
+              "xheader PD CLK ACT CLKPN PDC VDD VDDP VSS sram_header", ""]
     lines += ["* input latches, clock pulse and access control",
               "xctrl CLK CEN WEN " + " ".join(names("A", ADDRESS_BITS) + names("D", COLUMNS))
               + " WLON PREON PDC " + " ".join(names("AL", ADDRESS_BITS) + names("DL", COLUMNS))
-              + " WEL WLEN PRE_N WE ACT VDDP VSS sram_ctrl", ""]
+              + " WEL WLEN PRE_N WE ACT CLKPN VDDP VSS sram_ctrl", ""]
     lines += ["* decoder and word-line drivers",
               "xdecoder " + " ".join(names("AL", ADDRESS_BITS)) + " WLEN WLON PDC "
               + " ".join(word_lines) + " VDDP VSS sram_decoder", ""]
@@ -72,10 +81,10 @@ def typeout(name, real_columns):
 
     lines.append("* word-line wire estimate and far loads")
     for row in word_lines:
-        wire(lines, row, real_columns, loads=[WORD_LINE_LOAD])
+        wire(lines, row, real_columns, loads=WORD_LINE_LOADS)
     lines.append("")
     lines.append("* dummy-row wire estimate")
-    wire(lines, "DWL", real_columns, loaded=False)
+    wire(lines, "DWL", real_columns, loaded=False, drawn=False)
     lines.append("")
     lines.append("* control-line wire estimates and far loads")
     for net, loads in COLUMN_LOADS.items():

@@ -56,8 +56,9 @@ C {iopin.sym} -200 1580 0 0 {name=p48 lab=WLEN}
 C {iopin.sym} -200 1620 0 0 {name=p49 lab=PRE_N}
 C {iopin.sym} -200 1660 0 0 {name=p50 lab=WE}
 C {iopin.sym} -200 1700 0 0 {name=p51 lab=ACT}
-C {iopin.sym} -200 1740 0 0 {name=p52 lab=VDDP}
-C {iopin.sym} -200 1780 0 0 {name=p53 lab=VSS}
+C {iopin.sym} -200 1740 0 0 {name=p52 lab=CLKPN}
+C {iopin.sym} -200 1780 0 0 {name=p53 lab=VDDP}
+C {iopin.sym} -200 1820 0 0 {name=p54 lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 0 0 0 {name=xCB1 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 0 0 1 {name=l_CB1_A lab=CLK}
 C {lab_pin.sym} 40 0 0 0 {name=l_CB1_Y lab=CLKN}
@@ -199,43 +200,50 @@ C {lab_pin.sym} 1220 960 0 1 {name=l_PG_B lab=CLKDN}
 C {lab_pin.sym} 1220 1000 0 1 {name=l_PG_C lab=ENABLE}
 C {lab_pin.sym} 1340 960 0 0 {name=l_PG_Y lab=CLKPN}
 T {clock pulse (active low), only for an enabled edge and never in power-down Its clock input is the pin itself, ahead of the latch-gate buffers, to save two stages of access.} 1240 1010 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1600 960 0 0 {name=xRA VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1540 940 0 1 {name=l_RA_A lab=PREON}
-C {lab_pin.sym} 1540 980 0 1 {name=l_RA_B lab=PDC}
-C {lab_pin.sym} 1660 960 0 0 {name=l_RA_Y lab=ACTRN}
-T {latch resets} 1560 1010 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 1200 0 0 {name=xRW VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -60 1180 0 1 {name=l_RW_A lab=PDC}
-C {lab_pin.sym} -60 1220 0 1 {name=l_RW_B_N lab=WLON}
-C {lab_pin.sym} 60 1200 0 0 {name=l_RW_Y lab=WLENRN}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 320 1200 0 0 {name=xACT1 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 260 1180 0 1 {name=l_ACT1_A lab=CLKPN}
-C {lab_pin.sym} 260 1220 0 1 {name=l_ACT1_B lab=ACTB}
-C {lab_pin.sym} 380 1200 0 0 {name=l_ACT1_Y lab=ACTI}
-T {access latch, set at the edge and cleared at PREON} 280 1250 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 640 1200 0 0 {name=xACT2 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 580 1180 0 1 {name=l_ACT2_A lab=ACTRN}
-C {lab_pin.sym} 580 1220 0 1 {name=l_ACT2_B lab=ACTI}
-C {lab_pin.sym} 700 1200 0 0 {name=l_ACT2_Y lab=ACTB}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 960 1200 0 0 {name=xWL1 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 900 1180 0 1 {name=l_WL1_A lab=CLKPN}
-C {lab_pin.sym} 900 1220 0 1 {name=l_WL1_B lab=WLENB}
-C {lab_pin.sym} 1020 1200 0 0 {name=l_WL1_Y lab=WLEN}
-T {word-line enable latch, cleared while WLON is low WLEN drives five predecode gates and the WE gate, so this side is double strength} 920 1250 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1280 1200 0 0 {name=xWL2 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1220 1180 0 1 {name=l_WL2_A lab=WLENRN}
-C {lab_pin.sym} 1220 1220 0 1 {name=l_WL2_B lab=WLEN}
-C {lab_pin.sym} 1340 1200 0 0 {name=l_WL2_Y lab=WLENB}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 1600 1200 0 0 {name=xBPR VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1560 1200 0 1 {name=l_BPR_A lab=ACTI}
-C {lab_pin.sym} 1640 1200 0 0 {name=l_BPR_X lab=PRE_N}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 1440 0 0 {name=xBAC VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 1440 0 1 {name=l_BAC_A lab=ACTI}
-C {lab_pin.sym} 40 1440 0 0 {name=l_BAC_X lab=ACT}
-C {sg13g2_stdcells/sg13g2_nor2b_2.sym} 320 1440 0 0 {name=xWEG VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 260 1420 0 1 {name=l_WEG_A lab=WEL}
-C {lab_pin.sym} 260 1460 0 1 {name=l_WEG_B_N lab=WLEN}
-C {lab_pin.sym} 380 1440 0 0 {name=l_WEG_Y lab=WEI}
-C {sg13g2_stdcells/sg13g2_buf_8.sym} 640 1440 0 0 {name=xBWE VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 600 1440 0 1 {name=l_BWE_A lab=WEI}
-C {lab_pin.sym} 680 1440 0 0 {name=l_BWE_X lab=WE}
+C {sg13g2_stdcells/sg13g2_and3_1.sym} 1600 960 0 0 {name=xIP VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1540 920 0 1 {name=l_IP_A lab=CLK}
+C {lab_pin.sym} 1540 960 0 1 {name=l_IP_B lab=CLKDN}
+C {lab_pin.sym} 1540 1000 0 1 {name=l_IP_C lab=CENL}
+C {lab_pin.sym} 1660 960 0 0 {name=l_IP_X lab=IDLEP}
+T {idle pulse, for an edge with CEN high It clears an access latch left set at power-up. Within the datasheet's timing no access is in progress at such an edge.} 1560 1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 0 1200 0 0 {name=xRA VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -60 1160 0 1 {name=l_RA_A lab=PREON}
+C {lab_pin.sym} -60 1200 0 1 {name=l_RA_B lab=PDC}
+C {lab_pin.sym} -60 1240 0 1 {name=l_RA_C lab=IDLEP}
+C {lab_pin.sym} 60 1200 0 0 {name=l_RA_Y lab=ACTRN}
+T {latch resets} -40 1250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 320 1200 0 0 {name=xRW VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 260 1180 0 1 {name=l_RW_A lab=PDC}
+C {lab_pin.sym} 260 1220 0 1 {name=l_RW_B_N lab=WLON}
+C {lab_pin.sym} 380 1200 0 0 {name=l_RW_Y lab=WLENRN}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 640 1200 0 0 {name=xACT1 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 580 1180 0 1 {name=l_ACT1_A lab=CLKPN}
+C {lab_pin.sym} 580 1220 0 1 {name=l_ACT1_B lab=ACTB}
+C {lab_pin.sym} 700 1200 0 0 {name=l_ACT1_Y lab=ACTI}
+T {access latch, set at the edge and cleared at PREON} 600 1250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 960 1200 0 0 {name=xACT2 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 900 1180 0 1 {name=l_ACT2_A lab=ACTRN}
+C {lab_pin.sym} 900 1220 0 1 {name=l_ACT2_B lab=ACTI}
+C {lab_pin.sym} 1020 1200 0 0 {name=l_ACT2_Y lab=ACTB}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1280 1200 0 0 {name=xWL1 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1220 1180 0 1 {name=l_WL1_A lab=CLKPN}
+C {lab_pin.sym} 1220 1220 0 1 {name=l_WL1_B lab=WLENB}
+C {lab_pin.sym} 1340 1200 0 0 {name=l_WL1_Y lab=WLEN}
+T {word-line enable latch, cleared while WLON is low WLEN drives five predecode gates and the WE gate, so this side is double strength} 1240 1250 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 1200 0 0 {name=xWL2 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1540 1180 0 1 {name=l_WL2_A lab=WLENRN}
+C {lab_pin.sym} 1540 1220 0 1 {name=l_WL2_B lab=WLEN}
+C {lab_pin.sym} 1660 1200 0 0 {name=l_WL2_Y lab=WLENB}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 1440 0 0 {name=xBPR VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 1440 0 1 {name=l_BPR_A lab=ACTI}
+C {lab_pin.sym} 40 1440 0 0 {name=l_BPR_X lab=PRE_N}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 320 1440 0 0 {name=xBAC VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 280 1440 0 1 {name=l_BAC_A lab=ACTI}
+C {lab_pin.sym} 360 1440 0 0 {name=l_BAC_X lab=ACT}
+C {sg13g2_stdcells/sg13g2_nor2b_2.sym} 640 1440 0 0 {name=xWEG VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 580 1420 0 1 {name=l_WEG_A lab=WEL}
+C {lab_pin.sym} 580 1460 0 1 {name=l_WEG_B_N lab=WLEN}
+C {lab_pin.sym} 700 1440 0 0 {name=l_WEG_Y lab=WEI}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 960 1440 0 0 {name=xBWE VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 920 1440 0 1 {name=l_BWE_A lab=WEI}
+C {lab_pin.sym} 1000 1440 0 0 {name=l_BWE_X lab=WE}

@@ -59,10 +59,11 @@ C {lab_pin.sym} 660 210 0 0 {name=l_DM2N_D lab=DWL}
 C {lab_pin.sym} 620 240 0 1 {name=l_DM2N_G lab=DWLB}
 C {lab_pin.sym} 660 270 0 0 {name=l_DM2N_S lab=VSS}
 C {lab_pin.sym} 660 240 0 0 {name=l_DM2N_B lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 960 240 0 0 {name=xRF1 VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 920 240 0 1 {name=l_RF1_A lab=DWLF}
-C {lab_pin.sym} 1000 240 0 0 {name=l_RF1_Y lab=DFN}
-T {far-end receiver} 920 290 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 960 240 0 0 {name=xRF1 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 900 220 0 1 {name=l_RF1_A lab=DWLF}
+C {lab_pin.sym} 900 260 0 1 {name=l_RF1_B lab=RSTN}
+C {lab_pin.sym} 1020 240 0 0 {name=l_RF1_Y lab=DFN}
+T {far-end receiver, held off by the latch reset The reset must win over FIRED, so that a clock pulse cut short by PDC cannot leave SAE armed.} 920 290 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_a21oi_2.sym} 1280 240 0 0 {name=xWON VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1200 200 0 1 {name=l_WON_A1 lab=DWLF}
 C {lab_pin.sym} 1200 240 0 1 {name=l_WON_A2 lab=WEL}
@@ -113,19 +114,18 @@ T {SAE driver, 16 amplifiers and 40 um of wire} 600 770 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 960 720 0 0 {name=xT11 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 920 720 0 1 {name=l_T11_A lab=SAE}
 C {lab_pin.sym} 1000 720 0 0 {name=l_T11_X lab=LEON}
-T {resolve delay, SAE to LE, covers the slowest mismatch sample of the amplifier} 920 770 0 0 0.2 0.2 {}
+T {LE width from SAE, longer than the latch's slower reset at ss_cold} 920 770 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1280 720 0 0 {name=xT21 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1240 720 0 1 {name=l_T21_A lab=LEON}
 C {lab_pin.sym} 1320 720 0 0 {name=l_T21_X lab=T21}
-T {LE width, longer than the latch's slower reset at ss_cold} 1240 770 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1600 720 0 0 {name=xT22 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1560 720 0 1 {name=l_T22_A lab=T21}
 C {lab_pin.sym} 1640 720 0 0 {name=l_T22_X lab=LEOFF}
 C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 960 0 0 {name=xLEG VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -60 940 0 1 {name=l_LEG_A lab=LEOFF}
-C {lab_pin.sym} -60 980 0 1 {name=l_LEG_B_N lab=LEON}
+C {lab_pin.sym} -60 980 0 1 {name=l_LEG_B_N lab=SAE}
 C {lab_pin.sym} 60 960 0 0 {name=l_LEG_Y lab=LEI}
-T {LE pulse and driver, 16 latches and 40 um of wire} -40 1010 0 0 0.2 0.2 {}
+T {LE pulse and driver, 16 latches and 40 um of wire LE opens with SAE. SO and SOB are both low until the amplifier decides, and the output latch is set only by the side that rises, so LE need not wait for it.} -40 1010 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_8.sym} 320 960 0 0 {name=xLEB VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 280 960 0 1 {name=l_LEB_A lab=LEI}
 C {lab_pin.sym} 360 960 0 0 {name=l_LEB_X lab=LE}

@@ -1,5 +1,5 @@
 * sram_ctrl
-.subckt sram_ctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLON PREON PDC AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WEL WLEN PRE_N WE ACT VDDP VSS
+.subckt sram_ctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLON PREON PDC AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WEL WLEN PRE_N WE ACT CLKPN VDDP VSS
 
 * clock buffer, six latch gates and the pulse generator
 XCB1 CLKN CLK VDDP VSS sg13g2_inv_2
@@ -44,8 +44,12 @@ XEN ENABLE CENL PDC VDDP VSS sg13g2_nor2_1
 * Its clock input is the pin itself, ahead of the latch-gate buffers, to save two stages of access.
 XPG CLKPN CLK CLKDN ENABLE VDDP VSS sg13g2_nand3_1
 
+* idle pulse, for an edge with CEN high
+* It clears an access latch left set at power-up. Within the datasheet's timing no access is in progress at such an edge.
+XIP IDLEP CLK CLKDN CENL VDDP VSS sg13g2_and3_1
+
 * latch resets
-XRA ACTRN PREON PDC VDDP VSS sg13g2_nor2_1
+XRA ACTRN PREON PDC IDLEP VDDP VSS sg13g2_nor3_1
 XRW WLENRN PDC WLON VDDP VSS sg13g2_nor2b_1
 
 * access latch, set at the edge and cleared at PREON

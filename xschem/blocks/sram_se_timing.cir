@@ -15,8 +15,9 @@ XDM1N DWLB DSEL VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDM2P DWL DWLB VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=2
 XDM2N DWL DWLB VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=2
 
-* far-end receiver
-XRF1 DFN DWLF VDDP VSS sg13g2_inv_2
+* far-end receiver, held off by the latch reset
+* The reset must win over FIRED, so that a clock pulse cut short by PDC cannot leave SAE armed.
+XRF1 DFN DWLF RSTN VDDP VSS sg13g2_nand2_2
 
 * word lines off as soon as the dummy row arrives in a read, after the write tap in a write
 * The far end drives this gate directly, one stage earlier than the receiver's output.
@@ -43,15 +44,15 @@ XSS SAEN ARMED DFN VDDP VSS sg13g2_nand2_2
 * SAE driver, 16 amplifiers and 40 um of wire
 XSAB SAE SAEN VDDP VSS sg13g2_inv_8
 
-* resolve delay, SAE to LE, covers the slowest mismatch sample of the amplifier
+* LE width from SAE, longer than the latch's slower reset at ss_cold
 XT11 LEON SAE VDDP VSS sg13g2_dlygate4sd1_1
-
-* LE width, longer than the latch's slower reset at ss_cold
 XT21 T21 LEON VDDP VSS sg13g2_dlygate4sd3_1
 XT22 LEOFF T21 VDDP VSS sg13g2_dlygate4sd1_1
 
 * LE pulse and driver, 16 latches and 40 um of wire
-XLEG LEI LEOFF LEON VDDP VSS sg13g2_nor2b_1
+* LE opens with SAE. SO and SOB are both low until the amplifier decides, and the
+* output latch is set only by the side that rises, so LE need not wait for it.
+XLEG LEI LEOFF SAE VDDP VSS sg13g2_nor2b_1
 XLEB LE LEI VDDP VSS sg13g2_buf_8
 
 * precharge return: after LE in a read, after the row has fallen in a write

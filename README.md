@@ -1,6 +1,6 @@
 # sram16x16
 
-sram16x16 is a 256-bit synchronous static RAM macro for IHP SG13G2, organised as 16 words of 16 bits of 6T cells on sg13_lv devices. It reads with small-swing bit lines, sleeps behind a PMOS header with its data kept, and wakes within 10 ns. It runs on 1.08 V to 1.32 V from -40 C to 125 C. This first cut is transistor level throughout and simulated in ngspice. Its layout, timed model and March C- self-test are not built yet (see Open items).
+sram16x16 is a 256-bit synchronous static RAM macro for IHP SG13G2, organised as 16 words of 16 bits of 6T cells on sg13_lv devices. It reads with small-swing bit lines, sleeps behind a PMOS header with its data kept, and wakes within 10 ns. It runs on 1.08 V to 1.32 V from -40 C to 125 C. The macro is transistor level throughout and simulated in ngspice. One column (16 cells, precharge, write driver, sense amplifier and output latch) is drawn in Magic and extracted, and every bench simulates all 16 columns of the macro as that extraction. The timed model and the March C- self-test are not built yet (see Open items).
 
 ```
               CLK CEN WEN A[3:0] D[15:0]                    PD
@@ -49,16 +49,18 @@ The slice also prints the smallest differential at SAE (62.3 mV, fs_hot), the di
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is installed on the build machine. It runs every bench at every corner and holds each figure to the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. While rows remain in `signoff/pending` it ends with `SIGNOFF OPEN`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 and `signoff`. `signoff` is the project's sign-off tool and is installed on the build machine. It runs every bench at every corner, holds each figure to the specification, and runs DRC, LVS and extraction on the drawn column. Only its last line, `SIGNOFF PASS`, is a sign-off. While rows remain in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every block and runs the whole macro at the typical corner (`macro_tt`) |
-| `make test` | runs `signoff run signoff/sram16x16.toml`, every bench at every corner with 30 mismatch samples where the rows ask for them |
+| `make layout` | draws the column in Magic and writes its GDS and its LVS schematic |
+| `make test` | runs `signoff run signoff/sram_column.toml` (the column's DRC, LVS, extraction and own row) and then `signoff run signoff/sram16x16.toml` (every bench at every corner, with 30 mismatch samples where the rows ask for them) |
 | `make sa-dc` | sense amplifier operating point at the five corners |
+| `make crossings` | the cell and slice benches at six corners that the ranges allow beyond the locked ones, outside CI, with the extracted column |
 | `make check-typeout` | checks that every typed-out schematic, netlist and deck equals what its script writes |
 
-CI (`.ci/run`) netlists from source, runs `make check-typeout` and `make test`, and prints `signoff/pending`.
+CI (`.ci/run`) netlists from source, runs `make check-typeout` and `make test`, prints the sign-off's wall time, and prints `signoff/pending`.
 
 ## Interface
 
@@ -73,17 +75,29 @@ CI (`.ci/run`) netlists from source, runs `make check-typeout` and `make test`, 
 | PD | input | Power-down, active high, asynchronous. It takes effect once the access in progress has ended. |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-The input latches are open while CLK is low, so every input must be stable from its setup time (1 ns) before the rising edge until CLK falls. CLK must stay high for at least 4.5 ns, because a write keeps its word line up for about 3.5 ns at the slowest corner. PD must not rise within 0.5 ns of an enabled edge; closer than that, the access can be cut short. The first access edge after PD falls may come tWAKE = 6 ns later, and CEN may fall its setup time before it.
+The input latches are open while CLK is low, so every input must be stable from its setup time (1 ns) before the rising edge until CLK falls. CLK must stay high for at least 4.5 ns, because a write keeps its word line up for about 3.5 ns at the slowest corner. PD may rise at any time, including next to an enabled edge: an access that has started finishes before the macro sleeps, and with PD 0.3 ns or more ahead of the edge the access does not start. The first access edge after PD falls may come tWAKE = 6 ns later, and CEN may fall its setup time before it.
+
+After power-up, apply the start sequence before the first access: raise PD, give one rising CLK edge with CEN high, then lower PD and wait tWAKE. The macro's control latches settle in an arbitrary state when VDD ramps, and with the access latch set the bit lines would stay unprecharged and PD would be ignored. The idle edge clears the access latch, and PD puts the macro through a sleep and wake that resets the rest.
 
 ## Design
 
-The periphery runs on VDDP, which a 40 um PMOS header takes from VDD. The array, the output latches, the sense amplifiers and the header's own logic run on VDD. The sense amplifiers sit on VDD because their tail boost fires in all 16 columns at once. The design is in `xschem/`: each leaf block is an xschem schematic typed out by `xschem/typeout.py` from its device list in `xschem/blocks/`, where every device carries the reason for its size. The column (`spice/sram_column.spice`) is written by hand. The macro and the one-column slice are typed out by `spice/typeout.py`, with wire estimates on every word line and long control line.
+The periphery runs on VDDP, which a 40 um PMOS header takes from VDD. The array, the output latches, the sense amplifiers and the header's own logic run on VDD. The sense amplifiers sit on VDD because their tail boost fires in all 16 columns at once. The design is in `xschem/`. The six analog leaves (bitcell, precharge, write driver, sense amplifier, output latch, header) are drawn schematics with each size's reason beside its device. The decoder, the control and the sense-enable timing, built of kit cells, are typed out by `xschem/typeout.py` from their device lists in `xschem/blocks/`. The column (`spice/sram_column.spice`) is written by hand. The macro and the one-column slice are typed out by `spice/typeout.py`, with wire estimates on every word line and long control line where a column is absent.
 
-A read starts when the clock pulse sets the access latch (ACT, which releases precharge) and the word-line latch (WLEN). The selected row and a dummy row of 16 cells rise through copies of the same decode gates. The access devices are 1.5 um long and each bit line carries a kit MIM capacitor, so that one self-timed pulse develops 60 mV to 90 mV. When the dummy row reaches the far end, WLON falls and ends both rows, so the bit lines develop only for the length of one self-timed pulse. The dummy row's fall then raises SAE. The sense amplifier is a current-mirror-load NMOS pair whose output and diode node feed a StrongARM latch. LE loads the output latch after a kit delay cell, and PREON returns precharge once LE has fallen. A write drives the bit lines through a cross-coupled write driver from the edge and keeps the word line up for a longer tap of the same chain.
+A read starts when the clock pulse sets the access latch (ACT, which releases precharge) and the word-line latch (WLEN). The selected row and a dummy row of 16 cells rise through copies of the same decode gates. The access devices are 1.5 um long and each bit line carries the gate of a 1.65 um by 1.5 um NMOS (32 fF), so that one self-timed pulse develops 60 mV to 110 mV. When the dummy row reaches the far end, WLON falls and ends both rows, so the bit lines develop only for the length of one self-timed pulse. The dummy row's fall then raises SAE. The sense amplifier is a current-mirror-load NMOS pair whose output and diode node feed a StrongARM latch. LE opens with SAE, the set-reset output latch takes whichever of SO and SOB rises, and PREON returns precharge once LE has fallen. A write drives the bit lines through a cross-coupled write driver from the edge and keeps the word line up for a longer tap of the same chain.
 
-PD is captured on VDD and acts once ACT is clear. PDC then blocks the clock pulse, resets every timing latch and clamps every word line. The header turns off and VDDP decays, while the cells and Q stay on VDD. When PD falls the header recharges VDDP, and PDC is released once a detector sees VDDP near VDD and CLK is low.
+PD is captured on VDD and acts once ACT is clear. The clock pulse holds the sleep latch off until ACT has risen, so PD next to an edge waits for that access. PDC then blocks the clock pulse, resets every timing latch and clamps every word line. The header turns off and VDDP decays, while the cells and Q stay on VDD. When PD falls the header recharges VDDP, and PDC is released once a detector sees VDDP near VDD and CLK is low.
 
 See `doc/design_review.rst` for the review cases and their fixes, and `doc/design_notes.rst` for the failures met while designing.
+
+## Layout
+
+`layout/sram_column.tcl` draws one column in Magic (`make layout`, which writes `build/layout/sram_column.gds`). It sources one script a block from `layout/` and stacks the array of 16 cells (stepped with every second cell upside down, sharing rails and ties), the precharge with its two MOS load capacitors, the write driver, the sense amplifier and the output latch, 2 um apart for the NWell spacing between VDD and VDDP wells. BL and BLB run on Metal2 lanes through every block, word lines and controls on full-width Metal3, and Metal4 straps carry VDDP, VSS, DL and VDD down the column. The sense amplifier's input pair is drawn ABBA ABBA ABBA and its mirror ABBA, with dummy gates at both ends of each row.
+
+The column is 3.0 um by 114.2 um (342.6 um2). `signoff/sram_column.toml` holds it alone to the kit's KLayout DRC deck, to LVS against its schematic (Magic extraction and Netgen) and to its own read row, with a planted layout fault. Its drc runs the kit's KLayout deck three times, as signoff's logs show: the front-end rules (with the latch-up rule LU.b), the back-end rules (with the wide-line spacings M1.e, M2.e to M5.e, TM2.a and TM2.b) and the extra rules (LU.a, LU.c, LU.d). Density rules are not run on a block, and antenna rules are not run. The specification's own script for LU.b and the wide-line spacings is therefore not written; it stands in `signoff/pending` with that reason. The macro configuration lists the column with its layout, so the slice, macro, wake, power-down-entry, power-up and leakage benches simulate its extraction (capacitance only). Those benches probe the extracted column's nets by their flat names (`xcolumn3.xcell5_q`).
+
+![Column layout, array at the left](doc/column_layout.png)
+
+`doc/column_layout.png` is drawn from the GDS by `$PYTHON_EXE doc/plot_column_layout.py`.
 
 ## Run times
 
