@@ -263,11 +263,11 @@ namespace eval sense_amp {
         paint_rect m1 1.345 [expr {$nrow - 0.19}] 1.655 [expr {$nrow + 0.105}]
         paint_cut via1 1.50 $nrow
 
-        # XMC2P and XMC1P, the XMC1P diffusion stepped down to its width
-        paint_rect pdiff 0.78 [expr {$prow - 0.90}] 1.65 $prow
-        paint_rect pdiff 1.65 [expr {$prow - 0.45}] 2.22 $prow
-        paint_cut_column pdc 0.93 [expr {$prow - 0.83}] [expr {$prow - 0.07}]
-        paint_cut_column pdc 1.50 [expr {$prow - 0.83}] [expr {$prow - 0.07}]
+        # XMC2P and XMC1P, the diffusion stepped to each width
+        paint_rect pdiff 0.78 [expr {$prow - 0.30}] 1.35 $prow
+        paint_rect pdiff 1.35 [expr {$prow - 0.45}] 2.22 $prow
+        paint_cut pdc 0.93 [expr {$prow - 0.15}]
+        paint_cut pdc 1.50 [expr {$prow - 0.30}]
         paint_cut pdc 2.07 [expr {$prow - 0.225}]
 
         # shared gates, SAEB fed back to XMC2 between the rows

@@ -111,34 +111,37 @@ C {sg13g2_stdcells/sg13g2_inv_8.sym} 640 720 0 0 {name=xSAB VDD=VDDP VSS=VSS pre
 C {lab_pin.sym} 600 720 0 1 {name=l_SAB_A lab=SAEN}
 C {lab_pin.sym} 680 720 0 0 {name=l_SAB_Y lab=SAE}
 T {SAE driver, 16 amplifiers and 40 um of wire} 600 770 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 960 720 0 0 {name=xT11 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 960 720 0 0 {name=xT11 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 920 720 0 1 {name=l_T11_A lab=SAE}
 C {lab_pin.sym} 1000 720 0 0 {name=l_T11_X lab=LEON}
-T {LE width from SAE, longer than the latch's slower reset at ss_cold} 920 770 0 0 0.2 0.2 {}
+T {LE width from SAE, longer than the extracted amplifier's decision and the latch's slower reset in the slowest sample at ss_cold} 920 770 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1280 720 0 0 {name=xT21 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1240 720 0 1 {name=l_T21_A lab=LEON}
 C {lab_pin.sym} 1320 720 0 0 {name=l_T21_X lab=T21}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1600 720 0 0 {name=xT22 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 720 0 0 {name=xT22 VDD=VDDP VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1560 720 0 1 {name=l_T22_A lab=T21}
-C {lab_pin.sym} 1640 720 0 0 {name=l_T22_X lab=LEOFF}
-C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 960 0 0 {name=xLEG VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -60 940 0 1 {name=l_LEG_A lab=LEOFF}
-C {lab_pin.sym} -60 980 0 1 {name=l_LEG_B_N lab=SAE}
-C {lab_pin.sym} 60 960 0 0 {name=l_LEG_Y lab=LEI}
-T {LE pulse and driver, 16 latches and 40 um of wire LE opens with SAE. SO and SOB are both low until the amplifier decides, and the output latch is set only by the side that rises, so LE need not wait for it.} -40 1010 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_8.sym} 320 960 0 0 {name=xLEB VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 280 960 0 1 {name=l_LEB_A lab=LEI}
-C {lab_pin.sym} 360 960 0 0 {name=l_LEB_X lab=LE}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 960 0 0 {name=xPRR VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 600 960 0 1 {name=l_PRR_A lab=LEOFF}
-C {lab_pin.sym} 680 960 0 0 {name=l_PRR_Y lab=PRRN}
-T {precharge return: after LE in a read, after the row has fallen in a write} 600 1010 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 960 960 0 0 {name=xPRW VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 900 920 0 1 {name=l_PRW_A_N lab=WEL}
-C {lab_pin.sym} 900 960 0 1 {name=l_PRW_B lab=DW}
-C {lab_pin.sym} 900 1000 0 1 {name=l_PRW_C lab=DFN}
-C {lab_pin.sym} 1020 960 0 0 {name=l_PRW_Y lab=PRWN}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1280 960 0 0 {name=xPRO VDD=VDDP VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1220 940 0 1 {name=l_PRO_A lab=PRRN}
-C {lab_pin.sym} 1220 980 0 1 {name=l_PRO_B lab=PRWN}
-C {lab_pin.sym} 1340 960 0 0 {name=l_PRO_Y lab=PREON}
+C {lab_pin.sym} 1640 720 0 0 {name=l_T22_X lab=T22}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 960 0 0 {name=xT23 VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 960 0 1 {name=l_T23_A lab=T22}
+C {lab_pin.sym} 40 960 0 0 {name=l_T23_X lab=LEOFF}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 320 960 0 0 {name=xLEG VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 260 940 0 1 {name=l_LEG_A lab=LEOFF}
+C {lab_pin.sym} 260 980 0 1 {name=l_LEG_B_N lab=SAE}
+C {lab_pin.sym} 380 960 0 0 {name=l_LEG_Y lab=LEI}
+T {LE pulse and driver, 16 latches and 40 um of wire LE opens with SAE. SO and SOB are both low until the amplifier decides, and the output latch is set only by the side that rises, so LE need not wait for it.} 280 1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 640 960 0 0 {name=xLEB VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 600 960 0 1 {name=l_LEB_A lab=LEI}
+C {lab_pin.sym} 680 960 0 0 {name=l_LEB_X lab=LE}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 960 960 0 0 {name=xPRR VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 920 960 0 1 {name=l_PRR_A lab=LEOFF}
+C {lab_pin.sym} 1000 960 0 0 {name=l_PRR_Y lab=PRRN}
+T {precharge return: after LE in a read, after the row has fallen in a write} 920 1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 1280 960 0 0 {name=xPRW VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1220 920 0 1 {name=l_PRW_A_N lab=WEL}
+C {lab_pin.sym} 1220 960 0 1 {name=l_PRW_B lab=DW}
+C {lab_pin.sym} 1220 1000 0 1 {name=l_PRW_C lab=DFN}
+C {lab_pin.sym} 1340 960 0 0 {name=l_PRW_Y lab=PRWN}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 960 0 0 {name=xPRO VDD=VDDP VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1540 940 0 1 {name=l_PRO_A lab=PRRN}
+C {lab_pin.sym} 1540 980 0 1 {name=l_PRO_B lab=PRWN}
+C {lab_pin.sym} 1660 960 0 0 {name=l_PRO_Y lab=PREON}

@@ -21,7 +21,7 @@ T {XMBST1 1.2 um, boost of 60 ps (ff_hot) to 130 ps (ss_cold)} 480 30 0 0 0.15 0
 T {XMBST2 matched to XMBST1} 480 130 0 0 0.15 0.15 {}
 T {XMC1P resets the latch soon after SAE falls} -200 400 0 0 0.15 0.15 {}
 T {XMC1N minimum, sets the boost length} -200 600 0 0 0.15 0.15 {}
-T {XMC2P 0.9 um for a sharp enable} 240 430 0 0 0.15 0.15 {}
+T {XMC2P 0.3 um, a slow enable that lets the first stage develop} 240 430 0 0 0.15 0.15 {}
 T {XMC2N resets the latch} 240 570 0 0 0.15 0.15 {}
 T {XRA minimum} 900 -360 0 0 0.15 0.15 {}
 T {XPCA 0.3 um} 1080 -360 0 0 0.15 0.15 {}
@@ -184,7 +184,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 140 0 0 {name=MBST2 l=0.13u w=1.2u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MC1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MC1P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MC2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MC2P l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MC2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 120 0 0 {name=LT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=LA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 1 {name=LB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -44,10 +44,12 @@ XSS SAEN ARMED DFN VDDP VSS sg13g2_nand2_2
 * SAE driver, 16 amplifiers and 40 um of wire
 XSAB SAE SAEN VDDP VSS sg13g2_inv_8
 
-* LE width from SAE, longer than the latch's slower reset at ss_cold
-XT11 LEON SAE VDDP VSS sg13g2_dlygate4sd1_1
+* LE width from SAE, longer than the extracted amplifier's decision and the
+* latch's slower reset in the slowest sample at ss_cold
+XT11 LEON SAE VDDP VSS sg13g2_dlygate4sd3_1
 XT21 T21 LEON VDDP VSS sg13g2_dlygate4sd3_1
-XT22 LEOFF T21 VDDP VSS sg13g2_dlygate4sd1_1
+XT22 T22 T21 VDDP VSS sg13g2_dlygate4sd3_1
+XT23 LEOFF T22 VDDP VSS sg13g2_dlygate4sd3_1
 
 * LE pulse and driver, 16 latches and 40 um of wire
 * LE opens with SAE. SO and SOB are both low until the amplifier decides, and the
