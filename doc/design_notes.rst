@@ -272,13 +272,17 @@ Offset and boost
         - 33.6
         - 66 to 85
 
-   The margin is at least 29 mV at every corner, above the plan's 20 mV, and the
-   goal sense_margin_mv holds it there. The offset itself passes the plan's 25 mV
-   target only at tt, ss_cold and (nearly) sf_cold, so the row sense_offset is a
-   stretch row. The boost is longest at ss_cold, 130 ps in the slowest sample,
-   which the device note now gives. It was left at that length, since the reads at
-   ss_cold are correct in all 30 samples and a shorter boost slows the fast
-   corners' decision.
+   The smallest differentials in this table are from the schematic column. The
+   margin is at least 29 mV at every corner there, above the plan's 20 mV aim.
+   With the column extracted, the smallest differential at ff_hot fell to 43.7 mV,
+   which leaves 11.5 mV against the amplifier's worst offset (the goal
+   sense_margin_mv, bounded at the plan's limit of 0, prints it). The 20 mV aim is
+   therefore not met at ff_hot and stands in ``signoff/pending``. The offset bench
+   runs the amplifier's schematic. The offset itself passes the plan's 25 mV target
+   only at ss_cold, so the row sense_offset is a stretch row. The boost is longest
+   at ss_cold, 130 ps in the slowest sample, which the device note now gives. It
+   was left at that length, since a shorter boost slows the fast corners'
+   decision.
 
 Nominal SAE to SO or SOB is 0.25 ns at tt and 0.43 ns at ss_cold, and 0.49 ns in the
 slowest of 30 mismatch samples at ss_cold (block bench, 40 mV split).
@@ -359,6 +363,31 @@ Read decided by the enable's kick
    now leaves along the left edge on Metal1 and joins the middle track below the
    feet. Both reads are then correct at tt, ss_cold and ff_hot.
 
+Reads lost under mismatch with the column extracted
+   The first whole run with every column extracted (2026-12-24) met every row but
+   read_mismatch, which lost reads in 45 of 150 samples (tt 2, ss_cold 16,
+   ff_hot 5, sf_cold 16, fs_hot 6). The extracted bit line carries 25 fF of wiring
+   against the 8.4 fF estimate, so the smallest differential at SAE fell to 43.7 mV
+   (ff_hot), and the first stage's OUT and DIODE carry 10.4 fF and 11.8 fF of
+   wiring, so the amplifier decides later (SAE to SO 0.79 ns in the slowest
+   ss_cold sample). Two faults showed:
+
+   1. In most lost reads the amplifier decided right, but Q had not crossed when LE
+      fell, because LE closed one delay cell after it opened. Widening LE by
+      turning its last delay cell (XT22) into a dlygate4sd3 and its first (XT11)
+      likewise brought ss_cold from 14 to 26 of 30 samples.
+   2. In the other four samples the amplifier decided the same way for both reads:
+      the latch fired while OUT and DIODE were still close, and its own mismatch
+      decided. A copy of those samples' netlists with XMC2P, the LATCH pull-up,
+      cut from 0.9 um to 0.3 um decided both reads right in three of them, but Q
+      again missed the window. With XMC2P at 0.3 um and one more delay cell in the
+      LE chain (XT23), all five of the worst ss_cold samples read both words.
+
+   The design carries the last of these: XMC2P is 0.3 um, drawn so, and LE runs
+   from SAE through four dlygate4sd3 cells. SAE to Q on the column alone rose from
+   1.10 ns to 1.21 ns at ss_cold. The whole run of the finished design is the CI
+   run that the README names.
+
 Column alone
    The column's own bench (``benches/column.sp``) reads a 0 and a 1 with a fixed
    0.3 ns word-line pulse through 1 kohm and SAE and LE from ideal edges. On the
@@ -374,15 +403,15 @@ Column alone
       * - tt
         - 2
         - 50.1
-        - 0.60
+        - 0.64
       * - ss_cold
         - 2
         - 36.2
-        - 1.10
+        - 1.21
       * - ff_hot
         - 2
         - 53.6
-        - 0.43
+        - 0.46
 
    The same bench on the column's schematic gave 68.4 mV and 0.49 ns at tt and
    50.2 mV and 0.82 ns at ss_cold. A row holding the fixed-pulse differential to

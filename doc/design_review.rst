@@ -193,7 +193,8 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        (ff_hot) to 130 ps (ss_cold).
      - Stretch row sense_offset (``sa_offset``, 30 samples, every corner), row
        bl_differential_min and the goal sense_margin_mv (smallest differential less
-       the worst offset, at least 20 mV).
+       the worst offset, above 0). The plan's 20 mV aim is missed at ff_hot with
+       the column extracted (11.5 mV) and stands in ``signoff/pending``.
    * - R4.4
      - Verification stalled on the solver.
      - major
