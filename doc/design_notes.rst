@@ -274,9 +274,10 @@ Offset and boost
 
    The smallest differentials in this table are from the schematic column. The
    margin is at least 29 mV at every corner there, above the plan's 20 mV aim.
-   With the column extracted, the smallest differential at ff_hot fell to 43.7 mV,
-   which leaves 11.5 mV against the amplifier's worst offset (the goal
-   sense_margin_mv, bounded at the plan's limit of 0, prints it). The 20 mV aim is
+   With the column extracted and the latch enable slowed, the clean-clone CI run
+   gave a smallest differential of 43.7 mV and a worst offset of 33.5 mV, both at
+   ff_hot, which leaves 10.1 mV (the goal sense_margin_mv, bounded at the plan's
+   limit of 0, prints it). The 20 mV aim is
    therefore not met at ff_hot and stands in ``signoff/pending``. The offset bench
    runs the amplifier's schematic. The offset itself passes the plan's 25 mV target
    only at ss_cold, so the row sense_offset is a stretch row. The boost is longest
@@ -385,8 +386,14 @@ Reads lost under mismatch with the column extracted
 
    The design carries the last of these: XMC2P is 0.3 um, drawn so, and LE runs
    from SAE through four dlygate4sd3 cells. SAE to Q on the column alone rose from
-   1.10 ns to 1.21 ns at ss_cold. The whole run of the finished design is the CI
-   run that the README names.
+   1.10 ns to 1.21 ns at ss_cold, and read access at ss_cold is 3.21 ns. In the
+   clean-clone CI run of the finished design, both words read in 26 (tt), 28
+   (ss_cold), 25 (ff_hot), 25 (sf_cold) and 24 (fs_hot) of 30 samples, and one
+   sf_cold sample raised SO and SOB together. These rows stay in
+   ``signoff/pending``. Every lost sample gives the same output for a 0 and a 1,
+   so the latch still decides before the first stage has developed. The next step
+   is more first-stage drive, or less wiring on OUT and DIODE, whose 10 fF to
+   12 fF each the schematic never carried.
 
 Column alone
    The column's own bench (``benches/column.sp``) reads a 0 and a 1 with a fixed

@@ -25,27 +25,30 @@ sram16x16 is a 256-bit synchronous static RAM macro for IHP SG13G2, organised as
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem, with junction areas and wire estimates), simulated in ngspice in the whole run of `signoff run signoff/sram16x16.toml` made on 2026-12-24 on this machine, unless the row says otherwise. Nothing is drawn or extracted yet. Rows that are not met, or whose runs did not finish at every corner, stand in `signoff/pending`.
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (8 cores, empty HOME), the last before this README was written. All 16 columns of the macro, and the slice's one column, are the drawn column's extraction (capacitance only); the decoder, control, timing, header and dummy row are schematic netlists with wire estimates. signoff labels every such row "on the schematic", because the blocks around the column are not drawn. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | Worst figure and where | Status |
 |---|---|---|---|
 | function_tt (macro_tt) | 256 bits | 256 bits, tt | met |
-| power (macro_tt) | 400 uW | 311.7 uW, tt | met |
-| function (macro) | 64 bits | 64 bits at ss_cold, ff_hot, fs_hot | open: tt and sf_cold did not finish |
-| read_access (macro) | 3.5 ns, extracted | 2.91 ns, ss_cold (schematic) | open: tt and sf_cold did not finish, column not extracted |
-| bl_differential (slice, 30 samples) | 150 mV | 99.6 mV, ss_cold | open: 3 of 150 samples did not finish |
-| read_mismatch (slice, 30 samples) | 2 reads | 2 reads, every finished sample | open: as above |
-| write_mismatch (slice, 30 samples) | 1.0 ns | 0.65 ns, fs_hot | open: as above |
+| power (macro_tt) | 400 uW | 363.1 uW, tt | met |
+| function (macro) | 64 bits | 64 bits at every corner | met |
+| read_access (macro, column extracted) | 3.5 ns | 3.21 ns ss_cold; 2.58 sf_cold, 2.55 fs_hot, 1.98 tt, 1.50 ff_hot | met |
+| bl_differential (slice, 30 samples) | 150 mV | 83.5 mV, ss_cold | met |
+| read_mismatch (slice, 30 samples) | 2 reads | both reads in 26 (tt), 28 (ss_cold), 25 (ff_hot), 25 (sf_cold), 24 (fs_hot) of 30 samples | open |
 | read_snm (snm, 30 samples) | 100 mV | 219 mV, fs_hot | met |
-| wake (wake) | 10 ns | 8.9 ns, ss_cold | open: ff_hot did not finish |
-| wake_retention (wake) | 256 bits | 256 bits in every finished case | open: as wake |
-| sleep_leakage (stretch, leakage) | 5 nA a bit | 17.7 nA a bit, ff_hot | unmet, stretch |
-| model_access | 10% | no timed model yet | open |
-| bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast, bist_macro | see the limits file | no controller yet | open |
-| sense_outputs_exclusive (own row) | 0 | 0 in every finished sample | open: as the slice rows |
-| read_held_through_power_down, idle_edge_power_down, idle_edge_q_held (own rows) | 16 bits, 1, 16 bits | met at ss_cold, sf_cold, fs_hot | open: ff_hot did not finish |
+| write_mismatch (slice, 30 samples) | 1.0 ns | 0.80 ns, fs_hot | met |
+| wake (wake) | 10 ns | 9.19 ns, ss_cold | met |
+| wake_retention (wake) | 256 bits | 256 bits in every case | met |
+| sleep_leakage (stretch, leakage) | 5 nA a bit | 16.9 nA a bit, ff_hot | unmet, stretch |
+| model_access, bist_* | see the limits file | not built yet | open |
+| sense_outputs_exclusive (own) | 0 | 1, sf_cold sample 15 | open |
+| bl_differential_min (own, 30 samples) | 40 mV | 43.7 mV, ff_hot | met |
+| sense_offset (own, stretch, schematic amplifier) | 25 mV | 33.5 mV, ff_hot | unmet, stretch |
+| goal sense_margin_mv | above 0 | 10.1 mV | met (plan's 20 mV aim open) |
+| q_held_asleep, the seven power-down-entry rows, power_down_entry_retention, powerup_sleep, powerup_read, powerup_write_read (own) | see `signoff/sram16x16.toml` | met at every corner | met |
+| column_reads (column alone, extracted) | 2 reads | 2 at tt, ss_cold, ff_hot | met |
 
-The slice also prints the smallest differential at SAE (62.3 mV, fs_hot), the differential when LE falls (54.4 mV, fs_hot) and the swing just before precharge returns (137 mV, ss_cold). The macro bench prints a VDDP droop during reads of 4.9% at ff_hot. The wake deck now prints each case's figures by name, one line a case.
+The column alone passes the kit's DRC and LVS, and its planted layout fault is caught by LVS. The design notes give the read path's stage split, the sense amplifier's offsets, the crossings of the ranges and the split of the sleep leakage.
 
 ## Using it
 
@@ -101,19 +104,23 @@ The column is 3.0 um by 114.2 um (342.6 um2). `signoff/sram_column.toml` holds i
 
 ## Run times
 
-CPU time of one run of each bench, from the whole run on 8 cores (loaded, so single runs are faster):
+Wall time of each run in the clean-clone CI run (one thread a run, eight at once):
 
-| Bench | One run | Runs in a whole run |
+| Bench | One run | Runs |
 |---|---|---|
-| snm | about 5 s | 150 |
-| slice | 1.5 min to 3 min (three samples passed 10 min) | 150 |
-| macro | 5 min to 15 min (tt and sf_cold passed 30 min) | 5 |
-| macro_tt | about 35 min | 1 |
-| wake | 15 min to 20 min (ff_hot passed 45 min) | 5 |
-| leakage | about 2 min | 1 |
+| snm | about 1 s | 150 |
+| sa_offset | about 4 s | 150 |
+| slice | 65 s median, 87 s at most | 150 |
+| macro | 5 min to 6.5 min | 5 |
+| macro_tt | 19 min | 1 |
+| wake | 7.5 min to 8 min | 5 |
+| pd_entry | 6.5 min to 7.5 min | 5 |
+| powerup | 3.5 min to 4 min | 5 |
+| leakage | 42 s | 1 |
+| column (column alone) | 8 s | 3 |
 
-The whole of `.ci/run` took about 90 minutes of wall time on 8 cores, against the aim of 60 minutes. This stands in `signoff/pending`.
+Together they take 311 core-minutes, of which the slice takes 164. The whole of `.ci/run` took 41 minutes of wall time on 8 cores, against the aim of 30 minutes. This stands in `signoff/pending`.
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, one row each, and CI prints it. The main parts still to come are the drawn and extracted column, the timed SystemVerilog model and the March C- controller.
+Everything that is not met or not built yet stands in `signoff/pending`, one row each, and CI prints it. The parts still to come are the timed SystemVerilog model, the March C- controller and the datasheet. With the column extracted, the sense amplifier loses a few mismatch samples (read_mismatch and sense_outputs_exclusive), and the whole CI run takes 41 minutes against the aim of 30.
