@@ -413,9 +413,24 @@ Reads lost under mismatch with the column extracted
    ss_cold in the 30-sample slice runs of that layout) the first stage had barely moved when the latch
    fired. On netlist copies, XMC1N at 0.2 um long instead of 0.13 um lengthened
    the boost and delayed LATCH by 28 ps to 37 ps, and those samples read both
-   words. The next step is the latch balance again, with the macro_tt stop
-   traced first, and then the longer boost. read_mismatch and
-   sense_outputs_exclusive stay in ``signoff/pending``.
+   words.
+
+   The fifth attempt puts the latch balance back and draws XMC1N 0.2 um long,
+   with its SAEB drain and contact moved 0.07 um to the right to keep the
+   contact-to-gate spacing. The macro_tt stop came back first, at the same
+   183.569 ns, in ``signoff sim signoff/sram16x16.toml macro_tt --corner tt``
+   with the balance alone. Two copies of that run's deck then ran through to the
+   end with every bit right, one with ``.option method=gear`` (365.3 uW) and one
+   with XMC1N at 0.2 um in the extracted netlist (366.2 uW). The stop therefore
+   comes from the trapezoidal step on that one netlist, not from a fault in the
+   circuit, and the solver settings stay as they are. With the drawn 0.2 um
+   XMC1N the column passed DRC and LVS in its own sign-off, and
+   ``signoff sim signoff/sram16x16.toml slice --corner C`` read both words in all
+   30 samples at each of the five corners, with SO and SOB never high together.
+   The smallest differentials at SAE were 58.1 mV (tt), 66.3 mV (ss_cold),
+   47.8 mV (ff_hot), 61.3 mV (sf_cold) and 49.7 mV (fs_hot). ``sa_offset`` gave
+   a worst offset of 15.3 mV at ss_cold and 25.3 mV at ff_hot, with the boost
+   lasting 106 ps to 130 ps at ss_cold and 65 ps to 74 ps at ff_hot.
 
 Column alone
    The column's own bench (``benches/column.sp``) reads a 0 and a 1 with a fixed

@@ -255,11 +255,16 @@ namespace eval sense_amp {
 
         # XMC2N and XMC1N, LATCH left, VSS centre, SAEB right
         paint_rect ndiff 0.78 [expr {$nrow - 0.15}] 1.65 [expr {$nrow + 0.15}]
-        paint_rect ndiff 1.65 [expr {$nrow - 0.075}] 1.92 [expr {$nrow + 0.075}]
-        paint_rect ndiff 1.92 [expr {$nrow - 0.15}] 2.22 [expr {$nrow + 0.15}]
-        foreach x {0.93 1.50 2.07} {
+        paint_rect ndiff 1.65 [expr {$nrow - 0.075}] 1.99 [expr {$nrow + 0.075}]
+        paint_rect ndiff 1.99 [expr {$nrow - 0.15}] 2.29 [expr {$nrow + 0.15}]
+        foreach x {0.93 1.50 2.14} {
             paint_cut ndc $x $nrow
         }
+        paint_rect m1 1.99 [expr {$nrow - 0.13}] 2.27 [expr {$nrow + 0.13}]
+
+        # XMC1N drawn 0.2 um long, up to the SAE pad
+        # A slower SAEB fall lengthens the boost and holds LATCH off until the first stage has moved.
+        paint_rect poly 1.72 [expr {$nrow - 0.255}] 1.92 $sae
         paint_rect m1 1.345 [expr {$nrow - 0.19}] 1.655 [expr {$nrow + 0.105}]
         paint_cut via1 1.50 $nrow
 
@@ -329,10 +334,12 @@ namespace eval sense_amp {
         variable mark
         set top [expr {$bottom + 3.0}]
         paint_rect ndiff 0.84 $bottom 2.16 $top
-        paint_rect ndiff 0.30 $bottom 0.84 [expr {$bottom + 0.50}]
-        paint_rect ndiff 2.16 $bottom 2.70 [expr {$bottom + 0.50}]
-        paint_cut ndc 0.45 [expr {$bottom + 0.25}]
-        paint_cut ndc 2.55 [expr {$bottom + 0.25}]
+        paint_rect ndiff 0.27 $bottom 0.84 [expr {$bottom + 1.00}]
+        paint_rect ndiff 2.16 $bottom 2.73 [expr {$bottom + 1.00}]
+        foreach x {0.42 2.58} {
+            paint_cut ndc $x [expr {$bottom + 0.25}]
+            paint_cut ndc $x [expr {$bottom + 0.75}]
+        }
         foreach x {0.99 1.50 2.01} {
             paint_cut_column ndc $x [expr {$bottom + 0.07}] [expr {$top - 0.07}]
             paint_rect m1 [expr {$x - 0.08}] [expr {$bottom + 0.18}] [expr {$x + 0.08}] [expr {$top - 0.18}]
@@ -358,12 +365,17 @@ namespace eval sense_amp {
         paint_cut via1 1.91 $foot
         paint_rect m1 1.395 [expr {$bottom + 2.45}] 1.605 [expr {$bottom + 2.75}]
         paint_cut via1 1.50 [expr {$bottom + 2.60}]
-        paint_rect m1 0.37 [expr {$bottom - 0.35}] 0.53 [expr {$bottom + 0.38}]
-        paint_rect m1 2.47 [expr {$bottom - 0.85}] 2.63 [expr {$bottom + 0.38}]
+        paint_rect m1 0.34 [expr {$bottom - 0.35}] 0.53 [expr {$bottom + 0.88}]
+        paint_rect m1 2.47 [expr {$bottom - 0.85}] 2.66 [expr {$bottom + 0.88}]
+
+        # extra DECB drain up the right edge
+        # DECA carries the longer XPCA drain and a Metal1 run beside the VDD strip, so the
+        # latch favoured DECB. This strip and the wider XPCB drain even the two nodes.
+        paint_rect ndiff 2.46 [expr {$bottom + 1.00}] 2.73 [expr {$bottom + 2.20}]
 
         # cross-coupled gates: DECA on Metal1, DECB on poly
-        paint_rect poly 0.64 [expr {$bottom - 0.765}] 0.77 [expr {$bottom + 0.68}]
-        paint_rect poly 2.23 [expr {$bottom - 0.37}] 2.36 [expr {$bottom + 0.68}]
+        paint_rect poly 0.61 [expr {$bottom - 0.765}] 0.77 [expr {$bottom + 1.18}]
+        paint_rect poly 2.23 [expr {$bottom - 0.37}] 2.39 [expr {$bottom + 1.18}]
         paint_rect poly 2.06 [expr {$bottom - 0.37}] 2.36 [expr {$bottom - 0.07}]
         paint_cut pc 2.21 [expr {$bottom - 0.22}]
         paint_rect m1 0.37 [expr {$bottom - 0.35}] 2.29 [expr {$bottom - 0.09}]
@@ -412,6 +424,11 @@ namespace eval sense_amp {
         set right_drain [expr {$left_drain - 0.50}]
         paint_rect pdiff 0.92 [expr {$left_drain - 0.15}] 1.22 $strip
         paint_rect pdiff 1.78 [expr {$right_drain - 0.15}] 2.08 $strip
+
+        # XPCB drain widened to the left, the rest of the DECB balance
+        paint_rect pdiff 0.35 [expr {$left_drain - 0.25}] 0.92 [expr {$left_drain + 0.15}]
+
+        # gates and drains of XPCB and XPCA
         paint_rect poly 0.55 [expr {$cross - 0.065}] 1.40 [expr {$cross + 0.065}]
         paint_rect poly 0.55 [expr {$cross - 0.15}] 0.85 [expr {$cross + 0.15}]
         paint_cut pc 0.70 $cross
@@ -552,7 +569,7 @@ namespace eval sense_amp {
 
         # LATCH on poly down the left edge to XLT and the reset gates
         # Every Metal2 track is taken through the latch, so LATCH runs on poly here.
-        paint_rect poly 0.09 [expr {$mark(out_latch) - 0.065}] 0.22 [expr {$mark(control_latch) + 0.065}]
+        paint_rect poly 0.07 [expr {$mark(out_latch) - 0.065}] 0.20 [expr {$mark(control_latch) + 0.065}]
 
         # VSS from the substrate tie up the right track
         paint_rect m2 1.81 [expr {$mark(bottom_tie) - 0.155}] 2.01 [expr {$mark(out_hop) + 0.155}]

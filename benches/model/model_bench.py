@@ -318,8 +318,8 @@ def main():
     timing_file = os.path.join(folder, name)
     write(timing_file, corner, values)
     if install:
-        write(os.path.join(ROOT, "rtl", name), corner, values)
-        say(f"wrote rtl/{name}")
+        shutil.copyfile(timing_file, os.path.join(ROOT, "rtl", name))
+        say(f"copied {name} to rtl/")
     model_ns = model_read(env, timing_file)
     if abs(model_ns - access(values)) > 0.002:
         raise BenchError(f"model read {model_ns} ns, its stages add up to {access(values):.4f} ns")
