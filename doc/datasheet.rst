@@ -165,7 +165,7 @@ tCH, PD inside tPD before an enabled edge, and an access before tWAKE.
 Characterisation
 ----------------
 
-Every figure below comes from the clean-clone CI run started 2026-12-24 23:17 UTC. The macro's 16 columns and the slice's
+Every figure below comes from the clean-clone CI run started 2026-12-25 03:56 UTC. The macro's 16 columns and the slice's
 column are the drawn column's extraction (capacitance only). The decoder, control,
 sense-enable timing, header and dummy row are schematic netlists with wire
 estimates, so signoff labels these rows "on the schematic". Each entry is the
@@ -186,7 +186,7 @@ end of the word line (``benches/plots/plot_read.sp``, nominal process):
 .. image:: read_waveforms.png
 
 The bit-line differential at SAE over the 30 mismatch samples of every corner,
-from the slice runs of the clean-clone CI run started 2026-12-24 23:17 UTC:
+from the slice runs of the clean-clone CI run started 2026-12-25 03:56 UTC:
 
 .. image:: bl_differential.png
 
@@ -199,8 +199,8 @@ Power and leakage
 -----------------
 
 With alternating reads and writes at 100 MHz at tt (1.2 V, 27 C) the macro draws
-363.1 uW from VDD (``macro_tt`` bench), against the limit of 400 uW. Asleep at
-ff_hot (1.32 V, 125 C) it leaks 16.9 nA a bit, 4.3 uA for the 256 bits
+366.3 uW from VDD (``macro_tt`` bench), against the limit of 400 uW. Asleep at
+ff_hot (1.32 V, 125 C) it leaks 17.2 nA a bit, 4.4 uA for the 256 bits
 (``leakage`` bench), against the stretch aim of 5 nA a bit, which is not met. The
 design notes split the leakage into cells, header and the rest of the periphery.
 

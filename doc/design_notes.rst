@@ -275,12 +275,14 @@ Offset and boost
    The smallest differentials in this table are from the schematic column. The
    margin is at least 29 mV at every corner there, above the plan's 20 mV aim.
    With the column extracted and the latch enable slowed, the clean-clone CI run
-   gave a smallest differential of 43.7 mV and a worst offset of 33.5 mV, both at
-   ff_hot, which leaves 10.1 mV (the goal sense_margin_mv, bounded at the plan's
-   limit of 0, prints it). The 20 mV aim is
-   therefore not met at ff_hot and stands in ``signoff/pending``. The offset bench
-   runs the amplifier's schematic. The offset itself passes the plan's 25 mV target
-   only at ss_cold, so the row sense_offset is a stretch row. The boost is longest
+   started 2026-12-24 23:17 UTC gave a smallest differential of 43.7 mV and a
+   worst offset of 33.5 mV, both at ff_hot, which left 10.1 mV (the goal
+   sense_margin_mv, bounded at the plan's limit of 0, prints it). With the latch
+   balanced and XMC1N 0.2 um long (see the layout notes), the clean-clone CI run
+   started 2026-12-25 03:56 UTC gave 47.8 mV and 25.3 mV, both at ff_hot, which
+   leaves 22.5 mV, above the plan's 20 mV aim. The offset bench runs the
+   amplifier's schematic. The offset misses the plan's 25 mV target by 0.3 mV at
+   ff_hot, so the row sense_offset stays a stretch row. The boost is longest
    at ss_cold, 130 ps in the slowest sample, which the device note now gives. It
    was left at that length, since a shorter boost slows the fast corners'
    decision.
@@ -386,8 +388,8 @@ Reads lost under mismatch with the column extracted
 
    The design carries the last of these: XMC2P is 0.3 um, drawn so, and LE runs
    from SAE through four dlygate4sd3 cells. SAE to Q on the column alone rose from
-   1.10 ns to 1.21 ns at ss_cold, and read access at ss_cold is 3.21 ns. In the
-   clean-clone CI run of the finished design, both words read in 26 (tt), 28
+   1.10 ns to 1.21 ns at ss_cold, and read access at ss_cold was 3.21 ns. In the
+   clean-clone CI run of that design, both words read in 26 (tt), 28
    (ss_cold), 25 (ff_hot), 25 (sf_cold) and 24 (fs_hot) of 30 samples, and one
    sf_cold sample raised SO and SOB together. Every lost sample gave the same
    output for a 0 and a 1.
@@ -430,7 +432,11 @@ Reads lost under mismatch with the column extracted
    The smallest differentials at SAE were 58.1 mV (tt), 66.3 mV (ss_cold),
    47.8 mV (ff_hot), 61.3 mV (sf_cold) and 49.7 mV (fs_hot). ``sa_offset`` gave
    a worst offset of 15.3 mV at ss_cold and 25.3 mV at ff_hot, with the boost
-   lasting 106 ps to 130 ps at ss_cold and 65 ps to 74 ps at ff_hot.
+   lasting 106 ps to 130 ps at ss_cold and 65 ps to 74 ps at ff_hot. The
+   clean-clone CI run started 2026-12-25 03:56 UTC gave the same slice figures,
+   both words in every sample at every corner, with read access 3.19 ns at
+   ss_cold, 256 bits at tt in macro_tt, and no run that stopped. read_mismatch and
+   sense_outputs_exclusive are met and have left ``signoff/pending``.
 
 Column alone
    The column's own bench (``benches/column.sp``) reads a 0 and a 1 with a fixed
@@ -572,6 +578,30 @@ Time step of the long benches
    249 s but moved access from 1.794 ns to 1.851 ns and power from 317.8 uW to
    320.7 uW, so 50 ps is kept.
 
+Whole run time
+   The specification aims at 30 minutes for the whole of CI. In the clean-clone
+   run of 2026-12-24 the sign-off's runs took 473 core-minutes: the slice's 150
+   mismatch runs 203, the self-test's co-simulation on the whole macro 75, the
+   wake, power-down-entry, macro, model and power-up benches 42, 39, 32, 22 and
+   22, and macro_tt 23. On 8 cores that is 59 minutes even if every core were
+   busy throughout, before the faults' 16 minutes. Three changes have been tried:
+
+   1. KLU in place of the sparse solver (above), which let every run finish and
+      is kept.
+   2. A longer largest step, 250 ps on the macro bench (above) and 200 ps on the
+      slice (sample 9 at sf_cold, 47 s to 35 s). Both moved the figures,
+      the slice's SAE by 100 ps and its differential by 3 mV, so 50 ps is kept.
+   3. Load devices only on the word line that the slice accesses, leaving the
+      other 15 rows without their 15 columns of access gates (47 s to 35 s). The
+      loads draw their own mismatch, so every sample's draw changed with them,
+      and the slice would no longer carry what R3.3 asks for. It was not taken.
+
+   In the clean-clone CI run started 2026-12-25 03:56 UTC, with nothing else on
+   the machine, the same runs took 285 core-minutes (the slice 109, the
+   co-simulation 47), the benches 37 minutes of wall time, the faults 12.5 and the
+   whole of ``.ci/run`` 50. The row ci_run_time therefore stays in
+   ``signoff/pending`` with that time.
+
 Timed model
 -----------
 
@@ -678,7 +708,9 @@ Timing-chain slip
    The model takes its SAE delay from the same faulty block, so it follows the
    transistors and model_access still holds. The read access row catches the
    fault: the macro bench on the patched copy gave 3.696 ns at ss_cold against
-   3.5 ns. The fault entry therefore names read_access.
+   3.5 ns, and 3.678 ns in the faults of the clean-clone CI run started
+   2026-12-25 03:56 UTC, after the sense amplifier's last change. The fault entry
+   therefore names read_access.
 
 Self-test
 ---------

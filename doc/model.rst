@@ -153,10 +153,8 @@ set names its writer and corner in its first line.
 Results
 -------
 
-The bench was run with ``signoff sim signoff/sram16x16.toml model --corner C`` at
-each corner, on the block netlists and the extracted column of 2026-12-24, and
-the clean-clone CI run started 2026-12-24 23:17 UTC gave the same figures. Times
-are in ns.
+The figures below are those of the clean-clone CI run started 2026-12-25 03:56 UTC.
+Times are in ns.
 
 .. list-table::
    :header-rows: 1
@@ -173,59 +171,63 @@ are in ns.
    * - tt
      - 0.2066
      - 0.3864
-     - 0.6453
-     - 0.4220
-     - 0.2774
-     - 1.938
-     - 1.981
-     - 2.2
+     - 0.6457
+     - 0.4117
+     - 0.2903
+     - 1.941
+     - 2.002
+     - 3.0
    * - ss_cold
      - 0.3228
      - 0.6145
-     - 1.0034
-     - 0.7377
-     - 0.4553
-     - 3.134
-     - 3.228
-     - 2.9
+     - 1.0037
+     - 0.7000
+     - 0.4874
+     - 3.128
+     - 3.230
+     - 3.2
    * - ff_hot
      - 0.1612
      - 0.2973
-     - 0.4863
-     - 0.2977
-     - 0.2075
-     - 1.450
-     - 1.499
-     - 3.3
+     - 0.4866
+     - 0.2956
+     - 0.2196
+     - 1.460
+     - 1.508
+     - 3.2
    * - sf_cold
      - 0.2730
      - 0.5170
-     - 0.7913
-     - 0.6446
-     - 0.3279
-     - 2.554
-     - 2.629
+     - 0.7916
+     - 0.5508
+     - 0.3745
+     - 2.507
+     - 2.580
      - 2.8
    * - fs_hot
      - 0.2604
      - 0.4915
-     - 0.8141
-     - 0.5440
-     - 0.3600
-     - 2.470
-     - 2.548
-     - 3.1
+     - 0.8146
+     - 0.5263
+     - 0.3944
+     - 2.487
+     - 2.549
+     - 2.4
 
-The model is 2% to 3.3% faster than the transistors at every corner. A copy of
-the whole-macro read at tt that saved the stage edges put the model's 43 ps
-shortfall between WLEN and SAE, that is in the decoder and the dummy row's path,
-and the other stages within 3 ps. The bench takes 184 s to 247 s of CPU a corner,
-about 60% of it in the whole-macro read, most of that in its operating point.
+The model is 2.4% to 3.2% faster than the transistors at every corner. Before
+the sense amplifier's last change, a copy of the whole-macro read at tt that saved
+the stage edges put the model's 43 ps shortfall between WLEN and SAE, that is in
+the decoder and the dummy row's path, and the other stages within 3 ps. In the CI
+run the bench took 151 s to 188 s of CPU a corner, 57% to 67% of it in the
+whole-macro read, most of that in its operating point.
 
 A delay cell added between the SAEN gate and the SAE driver (the planted fault
 ``tests/faults/se_timing_slip.patch``) moves the model and the transistors
 together, so model_access still passes and the fault is caught by the macro's
-read_access at ss_cold:
+read_access at ss_cold. The model and transistor columns below come from the
+model bench on a patched copy of the design before the sense amplifier's last
+change, and the macro bench's access from the faults of the clean-clone CI run
+started 2026-12-25 03:56 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +246,7 @@ read_access at ss_cold:
      - 3.634
      - 3.727
      - 2.5
-     - 3.696, over the 3.5 ns limit
+     - 3.678, over the 3.5 ns limit
 
 The tests of the bench's measurement code run with
 ``python3 -m unittest discover -s tests/model``.

@@ -25,39 +25,39 @@ sram16x16 is a 256-bit synchronous static RAM macro for IHP SG13G2, organised as
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` started 2026-12-24 23:17 UTC (8 cores, empty HOME), named "the CI run" here and in the datasheet. All 16 columns of the macro, and the slice's one column, are the drawn column's extraction (capacitance only); the decoder, control, timing, header and dummy row are schematic netlists with wire estimates. signoff labels every such row "on the schematic", because the blocks around the column are not drawn. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Rows not met stand in `signoff/pending`.
+Every figure below comes from the clean-clone run of `.ci/run` started 2026-12-25 03:56 UTC (8 cores, empty HOME), named "the CI run" here and in the datasheet. All 16 columns of the macro, and the slice's one column, are the drawn column's extraction (capacitance only); the decoder, control, timing, header and dummy row are schematic netlists with wire estimates. signoff labels every such row "on the schematic", because the blocks around the column are not drawn. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Rows not met stand in `signoff/pending`.
 
 | Row | Limit | Worst figure and where | Status |
 |---|---|---|---|
 | function_tt (macro_tt) | 256 bits | 256 bits, tt | met |
-| power (macro_tt) | 400 uW | 363.1 uW, tt | met |
+| power (macro_tt) | 400 uW | 366.3 uW, tt | met |
 | function (macro) | 64 bits | 64 bits at every corner | met |
-| read_access (macro) | 3.5 ns | 3.21 ns ss_cold; 2.58 sf_cold, 2.55 fs_hot, 1.98 tt, 1.50 ff_hot | met |
-| bl_differential (slice, 30 samples) | 150 mV | 83.5 mV, ss_cold | met |
-| read_mismatch (slice, 30 samples) | 2 reads | both reads in 26 (tt), 28 (ss_cold), 25 (ff_hot), 25 (sf_cold), 24 (fs_hot) of 30 samples | open |
+| read_access (macro) | 3.5 ns | 3.19 ns ss_cold; 2.57 sf_cold, 2.55 fs_hot, 2.00 tt, 1.51 ff_hot | met |
+| bl_differential (slice, 30 samples) | 150 mV | 83.3 mV, ss_cold | met |
+| read_mismatch (slice, 30 samples) | 2 reads | both reads in every sample at every corner | met |
 | read_snm (snm, 30 samples) | 100 mV | 219 mV, fs_hot | met |
 | write_mismatch (slice, 30 samples) | 1.0 ns | 0.80 ns, fs_hot | met |
-| wake (wake) | 10 ns | 9.19 ns, ss_cold | met |
+| wake (wake) | 10 ns | 9.20 ns, ss_cold | met |
 | wake_retention (wake) | 256 bits | 256 bits in every case | met |
-| sleep_leakage (stretch, leakage) | 5 nA a bit | 16.9 nA a bit, ff_hot | unmet, stretch |
-| model_access (model) | 10 % | 3.25 %, ff_hot (2.19 tt, 2.91 ss_cold, 2.85 sf_cold, 3.06 fs_hot) | met |
+| sleep_leakage (stretch, leakage) | 5 nA a bit | 17.2 nA a bit, ff_hot | unmet, stretch |
+| model_access (model) | 10 % | 3.19 %, ff_hot (3.04 tt, 3.16 ss_cold, 2.82 sf_cold, 2.44 fs_hot) | met |
 | bist_bench (bist) | 0 failures | 0 of 32 cases, 2 listed misses | met |
 | bist_reset (bist_reset) | 0 outputs | 0 | met |
 | bist_route (bist_flow) | 0 violations | 0 | met |
 | bist_slack_slow, bist_slack_fast (bist_flow) | 0 ns | 0.298 ns slow, 0.126 ns fast (hold) | met |
 | bist_macro (bist_macro) | 1 pass | pass at every corner | met |
-| sense_outputs_exclusive (own) | 0 | 1, sf_cold sample 15 | open |
-| bl_differential_min (own, 30 samples) | 40 mV | 43.7 mV, ff_hot | met |
-| sense_offset (own, stretch, schematic amplifier) | 25 mV | 33.5 mV, ff_hot | unmet, stretch |
-| goal sense_margin_mv | above 0 | 10.1 mV | met (plan's 20 mV aim open) |
+| sense_outputs_exclusive (own) | 0 | 0 in every sample at every corner | met |
+| bl_differential_min (own, 30 samples) | 40 mV | 47.8 mV, ff_hot | met |
+| sense_offset (own, stretch, schematic amplifier) | 25 mV | 25.3 mV, ff_hot | unmet, stretch |
+| goal sense_margin_mv | above 0 | 22.5 mV | met, and above the plan's 20 mV aim |
 | q_held_asleep, the seven power-down-entry rows, power_down_entry_retention, powerup_sleep, powerup_read, powerup_write_read (own) | see `signoff/sram16x16.toml` | met at every corner | met |
 | column_reads (column alone, extracted) | 2 reads | 2 at tt, ss_cold, ff_hot | met |
 
-The column alone passes the kit's DRC and LVS, and its planted layout fault is caught by LVS. The three planted faults of the macro's configuration are caught: the swapped bitcell sizes by read_snm, the timing-chain slip by read_access at ss_cold, and the inverted March compare by bist_bench. The design notes give the read path's stage split, the model's stage figures, the sense amplifier's offsets, the crossings of the ranges and the split of the sleep leakage.
+Both configurations end with `SIGNOFF PASS` in the CI run. The column alone passes the kit's DRC and LVS, and its planted layout fault is caught by LVS. The three planted faults of the macro's configuration are caught: the swapped bitcell sizes by read_snm, the timing-chain slip by read_access at ss_cold, and the inverted March compare by bist_bench. The design notes give the read path's stage split, the model's stage figures, the sense amplifier's offsets, the crossings of the ranges and the split of the sleep leakage.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (`ivlng.so`), Icarus Verilog 13, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3.11 and `signoff`. The datasheet's plot scripts also need the Python packages matplotlib and numpy, which CI does not use. `signoff` is the project's sign-off tool and is installed on the build machine. It runs every bench at every corner, holds each figure to the specification, and runs DRC, LVS and extraction on the drawn column. Only its last line, `SIGNOFF PASS`, is a sign-off. While rows remain in `signoff/pending` it ends with `SIGNOFF OPEN`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (`ivlng.so`), Icarus Verilog 13, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3.11 and `signoff`. The datasheet's plot scripts also need the Python packages matplotlib and numpy, which CI does not use. `signoff` is the project's sign-off tool and is installed on the build machine. It runs every bench at every corner, holds each figure to the specification, and runs DRC, LVS and extraction on the drawn column. Only its last line, `SIGNOFF PASS`, is a sign-off. It ends with `SIGNOFF OPEN` instead when every row that fails stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -119,29 +119,27 @@ The column is 3.0 um by 114.2 um (342.6 um2). `signoff/sram_column.toml` holds i
 
 ## Run times
 
-Wall time of each run in the CI run (one thread a run, eight at once):
+Wall time of each run in the CI run (one thread a run, eight at once, nothing else on the machine):
 
 | Bench | One run, median and longest | Runs |
 |---|---|---|
-| snm | 1 s, 1 s | 150 |
-| sa_offset | 5 s, 8 s | 150 |
-| slice | 80 s, 108 s | 150 |
-| macro | 6.4 min, 7.2 min | 5 |
-| macro_tt | 23 min | 1 |
-| wake | 8.5 min, 9.5 min | 5 |
-| pd_entry | 7.7 min, 9.0 min | 5 |
-| powerup | 4.3 min, 5.1 min | 5 |
-| leakage | 66 s | 1 |
-| model | 4.4 min, 4.4 min | 5 |
-| bist_macro | 15.0 min, 16.1 min | 5 |
+| snm | under 1 s | 150 |
+| sa_offset | 3 s, 3 s | 150 |
+| slice | 43 s, 53 s | 150 |
+| macro | 4.5 min, 4.8 min | 5 |
+| macro_tt | 13.8 min | 1 |
+| wake | 5.8 min, 6.5 min | 5 |
+| pd_entry | 5.0 min, 5.4 min | 5 |
+| powerup | 3.1 min, 3.3 min | 5 |
+| leakage | 48 s | 1 |
+| model | 3.1 min, 3.2 min | 5 |
+| bist_macro | 9.4 min, 9.7 min | 5 |
 | bist, bist_reset | under 1 s each | 1 |
-| bist_flow | 96 s | 1 |
-| column (column alone) | 4 s, 6 s | 3 |
+| bist_flow | 78 s | 1 |
+| column (column alone) | 6 s, 7 s | 3 |
 
-The faults add 16 minutes of wall time, most of it the macro bench at five corners under the timing-chain slip.
-
-Together they take 473 core-minutes. Other simulations shared the machine during part of the run, so these times are longer than on an idle machine. The whole of `.ci/run` took 77 minutes of wall time on 8 cores, against the aim of 30 minutes, so the row ci_run_time stands in `signoff/pending`. The slice's 150 mismatch runs and the five co-simulations of the self-test on the whole macro take most of it.
+Together they take 285 core-minutes, and the benches ran in 37 minutes of wall time. The faults add 12.5 minutes, most of it the macro bench at five corners under the timing-chain slip. The whole of `.ci/run` took 50 minutes of wall time on 8 cores, against the aim of 30 minutes, so the row ci_run_time stands in `signoff/pending`. The slice's 150 mismatch runs (109 core-minutes) and the five co-simulations of the self-test on the whole macro (47) take most of it. The design notes record what was tried to shorten it.
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, one row each, and CI prints it. With the column extracted, a few mismatch samples still read one word wrong (read_mismatch), and in one of them SO and SOB rose together (sense_outputs_exclusive), after four recorded attempts on the sense amplifier. The whole CI run takes longer than the aim of 30 minutes. The stretch rows sleep_leakage and sense_offset are printed and unmet, and the plan's 20 mV aim for the sense margin is not reached. The specification's own script for the latch-up and wide-line rules is not written, because signoff's DRC runs the kit's deck that holds those rules, and the replica-bitline read that the specification allows later is not built.
+Everything that is not met stands in `signoff/pending`, one row each, and CI prints it. Every row of the specification is met at every corner. The whole CI run takes 50 minutes against the aim of 30, after three recorded attempts to shorten it. The stretch rows sleep_leakage and sense_offset are printed and unmet (sense_offset by 0.3 mV at ff_hot). The specification's own script for the latch-up and wide-line rules is not written, because signoff's DRC runs the kit's deck that holds those rules, and the replica-bitline read that the specification allows later is not built.
