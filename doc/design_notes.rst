@@ -423,8 +423,8 @@ Reads lost under mismatch with the column extracted
    183.569 ns, in ``signoff sim signoff/sram16x16.toml macro_tt --corner tt``
    with the balance alone. Two copies of that run's deck then ran through to the
    end with every bit right, one with ``.option method=gear`` (365.3 uW) and one
-   with XMC1N at 0.2 um in the extracted netlist (366.2 uW). The stop therefore
-   comes from the trapezoidal step on that one netlist, not from a fault in the
+   with XMC1N at 0.2 um in the extracted netlist (366.2 uW). The stop is therefore
+   put down to the trapezoidal step on that one netlist rather than to the
    circuit, and the solver settings stay as they are. With the drawn 0.2 um
    XMC1N the column passed DRC and LVS in its own sign-off, and
    ``signoff sim signoff/sram16x16.toml slice --corner C`` read both words in all
