@@ -36,7 +36,7 @@ Every figure below comes from the clean-clone run of `.ci/run` started 2026-12-2
 | bl_differential (slice, 30 samples) | 150 mV | 83.3 mV, ss_cold | met |
 | read_mismatch (slice, 30 samples) | 2 reads | both reads in every sample at every corner | met |
 | read_snm (snm, 30 samples) | 100 mV | 219 mV, fs_hot | met |
-| write_mismatch (slice, 30 samples) | 1.0 ns | 0.80 ns, fs_hot | met |
+| write_mismatch (slice, 30 samples) | 1.0 ns | 0.79 ns, fs_hot | met |
 | wake (wake) | 10 ns | 9.20 ns, ss_cold | met |
 | wake_retention (wake) | 256 bits | 256 bits in every case | met |
 | sleep_leakage (stretch, leakage) | 5 nA a bit | 17.2 nA a bit, ff_hot | unmet, stretch |
@@ -142,4 +142,4 @@ Together they take 285 core-minutes, and the benches ran in 37 minutes of wall t
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, one row each, and CI prints it. Every row of the specification is met at every corner. The whole CI run takes 50 minutes against the aim of 30, after three recorded attempts to shorten it. The stretch rows sleep_leakage and sense_offset are printed and unmet (sense_offset by 0.3 mV at ff_hot). The specification's own script for the latch-up and wide-line rules is not written, because signoff's DRC runs the kit's deck that holds those rules, and the replica-bitline read that the specification allows later is not built.
+Everything that is not met stands in `signoff/pending`, one row each, and CI prints it. Every binding row of the specification is met at every corner. The whole CI run takes 50 minutes against the aim of 30, after three recorded attempts to shorten it. The stretch rows sleep_leakage and sense_offset are printed and unmet (sense_offset by 0.3 mV at ff_hot). The specification's own script for the latch-up and wide-line rules is not written, because signoff's DRC runs the kit's deck that holds those rules, and the replica-bitline read that the specification allows later is not built.
