@@ -8,11 +8,14 @@
 .include benches/array_preset.inc
 .include benches/q_asleep.inc
 
-* clock, reset, start and PD through 100 ohm, clock edges at 2 ns and every 10 ns after
-* The controller's reset synchroniser takes two edges, so start rises after the second.
-vclk clk_s 0 pulse(0 {vdd} 2n 80p 80p 4.92n 10n)
+* clock, reset, start and PD through 100 ohm
+* The controller's reset synchroniser takes two edges and start is sampled at the
+* third. These three edges start no access, so they come 2 ns apart to save
+* simulated time, and from the third on the clock runs at 100 MHz with 80 ps edges.
+vclk clk_s 0 pwl(0 0 1.5n 0 1.58n {vdd} 2.5n {vdd} 2.58n 0 3.5n 0 3.58n {vdd} 4.5n {vdd} 4.58n 0
++ 5.5n 0 5.58n {vdd} 10.5n {vdd} 10.58n 0 15.5n 0 15.58n {vdd}) r=5.58n
 vreset reset_s 0 pwl(0 0 1n 0 1.08n {vdd})
-vstart start_s 0 pwl(0 0 15n 0 15.08n {vdd} 25n {vdd} 25.08n 0)
+vstart start_s 0 pwl(0 0 4.5n 0 4.58n {vdd} 14.5n {vdd} 14.58n 0)
 vpd pd_s 0 0
 rclk clk_s clk 100
 rreset reset_s reset_n 100
@@ -66,7 +69,7 @@ xbuf_d15 d15 d15_b vdd_load vss sg13g2_buf_1
 .control
 * stop at done
 stop when v(done_out) > 0.5
-tran 50p 170n
+tran 50p 150n
 let vhalf = 0.5 * v(vsup)[0]
 let last = length(time) - 1
 let done_end = v(done_out)[last]

@@ -1,19 +1,21 @@
 * one column alone: read a 0 from row 5, then a 1 from row 10
-* Word line, SAE and LE come from ideal edges at the macro's timing, so the figures
-* belong to the column. Q starts at 1, so both reads move it.
+* Word line, precharge, SAE and LE follow the macro's timing from the bench's own
+* edges, so the figures belong to the column. Q starts at 1, so both reads move it.
 
 .include spice/sram_column.spice
 
 .param edge=60p pulse=0.30n
 .param t1=1n t2=6n
 
-* supplies, VDDP tied to VDD as with the header on
-vsupply vdd 0 {vdd}
-vsupplyp vddp 0 {vdd}
+* supplies, VDDP at VDD as with the header on
+vsupply vsup 0 {vdd}
+rsupply vsup vdd 1
+rsupplyp vsup vddp 1
 vground vss 0 0
 
-* precharge off from t1 to the end of each read
-vpre pre_n 0 pwl(0 0 {t1} 0 {t1 + edge} {vdd} {t1 + 2n} {vdd} {t1 + 2n + edge} 0
+* precharge off from t1 to the end of each read, through a kit buffer
+xpredrive pre_n pre_n_s vdd vss sg13g2_buf_8
+vpre pre_n_s 0 pwl(0 0 {t1} 0 {t1 + edge} {vdd} {t1 + 2n} {vdd} {t1 + 2n + edge} 0
 + {t2} 0 {t2 + edge} {vdd} {t2 + 2n} {vdd} {t2 + 2n + edge} 0)
 
 * word-line pulses of one self-timed length through a driver's 1 kohm
@@ -25,10 +27,12 @@ rwl5 wl5_s wl5 1k
 rwl10 wl10_s wl10 1k
 vwloff wloff 0 0
 
-* SAE after the word line falls, LE 0.1 ns after SAE
-vsae sae 0 pwl(0 0 {t1 + 0.5n} 0 {t1 + 0.5n + edge} {vdd} {t1 + 1.5n} {vdd} {t1 + 1.5n + edge} 0
+* SAE after the word line falls, LE 0.1 ns after SAE, each through a kit buffer
+xsaedrive sae sae_s vdd vss sg13g2_buf_8
+xledrive le le_s vdd vss sg13g2_buf_8
+vsae sae_s 0 pwl(0 0 {t1 + 0.5n} 0 {t1 + 0.5n + edge} {vdd} {t1 + 1.5n} {vdd} {t1 + 1.5n + edge} 0
 + {t2 + 0.5n} 0 {t2 + 0.5n + edge} {vdd} {t2 + 1.5n} {vdd} {t2 + 1.5n + edge} 0)
-vle le 0 pwl(0 0 {t1 + 0.6n} 0 {t1 + 0.6n + edge} {vdd} {t1 + 1.4n} {vdd} {t1 + 1.4n + edge} 0
+vle le_s 0 pwl(0 0 {t1 + 0.6n} 0 {t1 + 0.6n + edge} {vdd} {t1 + 1.4n} {vdd} {t1 + 1.4n + edge} 0
 + {t2 + 0.6n} 0 {t2 + 0.6n + edge} {vdd} {t2 + 1.4n} {vdd} {t2 + 1.4n + edge} 0)
 
 * no write

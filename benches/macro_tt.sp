@@ -1,5 +1,7 @@
 * whole macro: 16 writes and 16 reads, alternating, 100 MHz
 * Each word is read back two cycles after its write, with a write between.
+* D carries the word written, and in each read a word that toggles it as random
+* data would, so it rises 0.254 times a bit a cycle (random data: 0.25).
 * Typed out by benches/typeout.py, do not edit.
 
 .include spice/sram_column.spice
@@ -24,25 +26,25 @@ va2 a2_s 0 pwl(0 0 67n 0 67.08n {vdd} 77n {vdd} 77.08n 0 87n 0 87.08n {vdd} 147n
 ra2 a2_s a2 100
 va3 a3_s 0 pwl(0 0 147n 0 147.08n {vdd} 157n {vdd} 157.08n 0 167n 0 167.08n {vdd})
 ra3 a3_s a3 100
-vd0 d0_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd})
+vd0 d0_s 0 pwl(0 0 7n 0 7.08n {vdd} 17n {vdd} 17.08n 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 117n 0 117.08n {vdd} 127n {vdd} 127.08n 0 147n 0 147.08n {vdd} 157n {vdd} 157.08n 0 167n 0 167.08n {vdd} 177n {vdd} 177.08n 0 187n 0 187.08n {vdd} 197n {vdd} 197.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 257n {vdd} 257.08n 0 267n 0 267.08n {vdd} 277n {vdd} 277.08n 0 287n 0 287.08n {vdd} 297n {vdd} 297.08n 0 307n 0 307.08n {vdd})
 rd0 d0_s d0 100
-vd1 d1_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0)
+vd1 d1_s 0 pwl(0 0 7n 0 7.08n {vdd} 17n {vdd} 17.08n 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 117n 0 117.08n {vdd} 127n {vdd} 127.08n 0 147n 0 147.08n {vdd} 157n {vdd} 157.08n 0 167n 0 167.08n {vdd} 177n {vdd} 177.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 217n 0 217.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 257n {vdd} 257.08n 0 267n 0 267.08n {vdd} 287n {vdd} 287.08n 0 297n 0 297.08n {vdd} 307n {vdd} 307.08n 0)
 rd1 d1_s d1 100
-vd2 d2_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd})
+vd2 d2_s 0 pwl(0 0 7n 0 7.08n {vdd} 17n {vdd} 17.08n 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 117n 0 117.08n {vdd} 127n {vdd} 127.08n 0 147n 0 147.08n {vdd} 157n {vdd} 157.08n 0 167n 0 167.08n {vdd} 177n {vdd} 177.08n 0 187n 0 187.08n {vdd} 197n {vdd} 197.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 257n {vdd} 257.08n 0 267n 0 267.08n {vdd} 277n {vdd} 277.08n 0 287n 0 287.08n {vdd} 297n {vdd} 297.08n 0 307n 0 307.08n {vdd})
 rd2 d2_s d2 100
-vd3 d3_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 147n 0 147.08n {vdd} 187n {vdd} 187.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0 267n 0 267.08n {vdd})
+vd3 d3_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 37n 0 37.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 77n 0 77.08n {vdd} 87n {vdd} 87.08n 0 97n 0 97.08n {vdd} 107n {vdd} 107.08n 0 117n 0 117.08n {vdd} 127n {vdd} 127.08n 0 147n 0 147.08n {vdd} 157n {vdd} 157.08n 0 167n 0 167.08n {vdd} 187n {vdd} 187.08n 0 197n 0 197.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0 267n 0 267.08n {vdd} 277n {vdd} 277.08n 0 287n 0 287.08n {vdd} 297n {vdd} 297.08n 0 307n 0 307.08n {vdd})
 rd3 d3_s d3 100
-vd4 d4_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 227n {vdd} 227.08n 0)
+vd4 d4_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 37n 0 37.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 157n 0 157.08n {vdd} 167n {vdd} 167.08n 0 187n 0 187.08n {vdd} 197n {vdd} 197.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 237n 0 237.08n {vdd} 247n {vdd} 247.08n 0 257n 0 257.08n {vdd} 267n {vdd} 267.08n 0 277n 0 277.08n {vdd} 287n {vdd} 287.08n 0 297n 0 297.08n {vdd} 307n {vdd} 307.08n 0)
 rd4 d4_s d4 100
-vd5 d5_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0)
+vd5 d5_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 77n 0 77.08n {vdd} 87n {vdd} 87.08n 0 97n 0 97.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 157n 0 157.08n {vdd} 167n {vdd} 167.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 217n 0 217.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 287n {vdd} 287.08n 0 297n 0 297.08n {vdd} 307n {vdd} 307.08n 0)
 rd5 d5_s d5 100
-vd6 d6_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0)
+vd6 d6_s 0 pwl(0 0 7n 0 7.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 157n 0 157.08n {vdd} 167n {vdd} 167.08n 0 177n 0 177.08n {vdd} 187n {vdd} 187.08n 0 197n 0 197.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 247n {vdd} 247.08n 0 277n 0 277.08n {vdd} 287n {vdd} 287.08n 0 297n 0 297.08n {vdd} 307n {vdd} 307.08n 0)
 rd6 d6_s d6 100
-vd7 d7_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 267n {vdd} 267.08n 0 287n 0 287.08n {vdd})
+vd7 d7_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 37n 0 37.08n {vdd} 47n {vdd} 47.08n 0 57n 0 57.08n {vdd} 67n {vdd} 67.08n 0 77n 0 77.08n {vdd} 87n {vdd} 87.08n 0 97n 0 97.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 157n 0 157.08n {vdd} 167n {vdd} 167.08n 0 187n 0 187.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 237n {vdd} 237.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0 287n 0 287.08n {vdd} 297n {vdd} 297.08n 0 307n 0 307.08n {vdd})
 rd7 d7_s d7 100
-vd8 d8_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
+vd8 d8_s 0 pwl(0 0 7n 0 7.08n {vdd} 27n {vdd} 27.08n 0 87n 0 87.08n {vdd} 107n {vdd} 107.08n 0 127n 0 127.08n {vdd} 147n {vdd} 147.08n 0 207n 0 207.08n {vdd} 227n {vdd} 227.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0 277n 0 277.08n {vdd} 287n {vdd} 287.08n 0)
 rd8 d8_s d8 100
-vd9 d9_s 0 pwl(0 {vdd} 27n {vdd} 27.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 267n {vdd} 267.08n 0)
+vd9 d9_s 0 pwl(0 {vdd} 27n {vdd} 27.08n 0 77n 0 77.08n {vdd} 87n {vdd} 87.08n 0 97n 0 97.08n {vdd} 107n {vdd} 107.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 227n 0 227.08n {vdd} 237n {vdd} 237.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
 rd9 d9_s d9 100
 vd10 d10_s 0 pwl(0 {vdd} 7n {vdd} 7.08n 0 27n 0 27.08n {vdd} 47n {vdd} 47.08n 0 147n 0 147.08n {vdd} 207n {vdd} 207.08n 0 247n 0 247.08n {vdd} 267n {vdd} 267.08n 0)
 rd10 d10_s d10 100
@@ -60,12 +62,9 @@ rd15 d15_s d15 100
 * preset: awake and idle, array loaded
 .include benches/array_preset.inc
 .ic v(xmacro.xheader.slp)=0 v(xmacro.xheader.pdci)=0 v(xmacro.xctrl.acti)=0 v(xmacro.wlen)=0 v(xmacro.xtiming.fired)=0 v(xmacro.xcolumn0.xlatch_store)=0
-+ v(xmacro.xcolumn0.xlatch_storeb)={vdd} v(xmacro.xcolumn1.xlatch_store)=0 v(xmacro.xcolumn1.xlatch_storeb)={vdd} v(xmacro.xcolumn2.xlatch_store)=0 v(xmacro.xcolumn2.xlatch_storeb)={vdd} v(xmacro.xcolumn3.xlatch_store)=0
-+ v(xmacro.xcolumn3.xlatch_storeb)={vdd} v(xmacro.xcolumn4.xlatch_store)=0 v(xmacro.xcolumn4.xlatch_storeb)={vdd} v(xmacro.xcolumn5.xlatch_store)=0 v(xmacro.xcolumn5.xlatch_storeb)={vdd} v(xmacro.xcolumn6.xlatch_store)=0
-+ v(xmacro.xcolumn6.xlatch_storeb)={vdd} v(xmacro.xcolumn7.xlatch_store)=0 v(xmacro.xcolumn7.xlatch_storeb)={vdd} v(xmacro.xcolumn8.xlatch_store)=0 v(xmacro.xcolumn8.xlatch_storeb)={vdd} v(xmacro.xcolumn9.xlatch_store)=0
-+ v(xmacro.xcolumn9.xlatch_storeb)={vdd} v(xmacro.xcolumn10.xlatch_store)=0 v(xmacro.xcolumn10.xlatch_storeb)={vdd} v(xmacro.xcolumn11.xlatch_store)=0 v(xmacro.xcolumn11.xlatch_storeb)={vdd} v(xmacro.xcolumn12.xlatch_store)=0
-+ v(xmacro.xcolumn12.xlatch_storeb)={vdd} v(xmacro.xcolumn13.xlatch_store)=0 v(xmacro.xcolumn13.xlatch_storeb)={vdd} v(xmacro.xcolumn14.xlatch_store)=0 v(xmacro.xcolumn14.xlatch_storeb)={vdd} v(xmacro.xcolumn15.xlatch_store)=0
-+ v(xmacro.xcolumn15.xlatch_storeb)={vdd}
++ v(xmacro.xcolumn1.xlatch_store)=0 v(xmacro.xcolumn2.xlatch_store)=0 v(xmacro.xcolumn3.xlatch_store)=0 v(xmacro.xcolumn4.xlatch_store)=0 v(xmacro.xcolumn5.xlatch_store)=0 v(xmacro.xcolumn6.xlatch_store)=0
++ v(xmacro.xcolumn7.xlatch_store)=0 v(xmacro.xcolumn8.xlatch_store)=0 v(xmacro.xcolumn9.xlatch_store)=0 v(xmacro.xcolumn10.xlatch_store)=0 v(xmacro.xcolumn11.xlatch_store)=0 v(xmacro.xcolumn12.xlatch_store)=0
++ v(xmacro.xcolumn13.xlatch_store)=0 v(xmacro.xcolumn14.xlatch_store)=0 v(xmacro.xcolumn15.xlatch_store)=0
 
 .control
 tran 50p 322n
@@ -589,6 +588,7 @@ let bits_correct = bits_correct + (read31_b15 gt vhalf)
 * supply power over every cycle
 meas tran supply_current avg i(vsupply) from=2n to=322n
 let power_uw = -1e6 * supply_current * v(vsup)[0]
-print bits_correct power_uw
+let d_rising_per_bit_cycle = 0.254
+print bits_correct power_uw d_rising_per_bit_cycle
 .endc
 .end

@@ -1,70 +1,81 @@
 * sense amplifier input offset, by bisection on the bit-line split
-* Each bit line is a 55 fF capacitor held at its level through 1 Mohm, so it floats
-* during the decision and takes the amplifier's kickback as a real line does. SAE
-* comes from a kit inverter loaded like the SAE line, and SO and SOB drive an output
-* latch. The split at which SO and SOB change places is the offset of this sample.
 
-.param split=0
+* The split is signed as in a read: above 0 BLB is lowered (a read of a 1), below 0
+* BL is lowered (a read of a 0), and the other line stays at the precharge level.
+.param split=0 edge=80p
 
 * supplies
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 1
 vground vss 0 0
 
-* bit lines at the precharge level, BL above BLB by split
-vhigh bl_s 0 {vdd + split / 2}
-vlow blb_s 0 {vdd - split / 2}
+* bit lines as the extracted column's, floating through 1 Mohm
+* 26 fF is the column's bit-line wire outside the amplifier (21.6 fF) and the cells',
+* precharge's and write driver's junctions and gates. The gate load is the column's
+* own 1.65 um by 1.5 um NMOS.
+vbl bl_s 0 {vdd + min(split, 0)}
+vblb blb_s 0 {vdd - max(split, 0)}
 rbl bl_s bl 1meg
 rblb blb_s blb 1meg
-cbl bl vss 55f
-cblb blb vss 55f
+cbl bl vss 26f
+cblb blb vss 26f
+cbetween bl blb 0.8f
+xgatebl vss bl vss vss sg13_lv_nmos w=1.65u l=1.5u
+xgateblb vss blb vss vss sg13_lv_nmos w=1.65u l=1.5u
 
-* SAE from the SAE driver's size, with the other columns and the wire as 120 fF
-vsaen saen_s 0 pwl(0 {vdd} 1n {vdd} 1.08n 0 2n 0 2.08n {vdd})
-xsaedrive sae saen_s vdd vss sg13g2_inv_8
-csae sae vss 120f
+* SAE through the SAE driver's own gates, loaded as the macro's line
+* The 205 fF stands for the other 15 amplifiers and the wire, about 220 fF in all.
+vsaesource sae_s 0 pwl(0 0 0.2n 0 {0.2n + edge} {vdd})
+xsaegate saen sae_s vdd vdd vss sg13g2_nand2_2
+xsaedrive sae saen vdd vss sg13g2_inv_8
+csae sae vss 205f
 
-* amplifier and its latch, LE held low
+* amplifier and its output latch, LE held low
 xsense bl blb sae so sob vdd vss sram_sense_amp
 xlatch so sob vss q vdd vss sram_out_latch
 
 .control
 * Each tran opens a new plot, so the search state is kept in shell variables.
+echo "sa_offset: bisection on the signed split, SAE rising at 0.2 ns"
 
-* decide at both ends first: a sample whose offset is beyond 50 mV reports 50 mV
-alterparam split = -0.05
+* decide at both ends first: a sample whose offset is beyond 80 mV reports 80 mV
+alterparam split = -0.08
 reset
-tran 10p 2n
-meas tran so_low find v(so) at=1.85n
-meas tran sob_low find v(sob) at=1.85n
+tran 10p 1.45n
+meas tran so_low find v(so) at=1.4n
+meas tran sob_low find v(sob) at=1.4n
 let side = so_low gt sob_low
 set low_side = "$&side"
-alterparam split = 0.05
+alterparam split = 0.08
 reset
-tran 10p 2n
-meas tran so_high find v(so) at=1.85n
-meas tran sob_high find v(sob) at=1.85n
+tran 10p 1.45n
+meas tran so_high find v(so) at=1.4n
+meas tran sob_high find v(sob) at=1.4n
 let side = so_high gt sob_high
 set high_side = "$&side"
-meas tran sae_rise when v(sae)=0.6 rise=1
-meas tran boost_end when v(xsense.saeb)=0.6 fall=1
+let half = 0.5 * v(vdd)[0]
+meas tran sae_rise when v(sae)=$&half rise=1
+meas tran boost_end when v(xsense.saeb)=$&half fall=1
 let boost_ps = 1e12 * (boost_end - sae_rise)
 echo "boost_ps = $&boost_ps"
 
-* halve the interval ten times, to 0.1 mV
-set low = -0.05
-set high = 0.05
+* halve the interval eight times, to 0.6 mV
+set low = -0.08
+set high = 0.08
+* a sample that reads 1 at both ends needs the split below -80 mV, one that reads 0 above
 if $low_side eq $high_side
-  echo "offset_mv = 50"
+  let offset_signed_mv = 80 - 160 * $low_side
+  echo "offset_signed_mv = $&offset_signed_mv"
+  echo "offset_mv = 80"
 else
-  repeat 10
+  repeat 8
     let middle = ($low + $high) / 2
     set middle_split = "$&middle"
     alterparam split = $middle_split
     reset
-    tran 10p 2n
-    meas tran so_middle find v(so) at=1.85n
-    meas tran sob_middle find v(sob) at=1.85n
+    tran 10p 1.45n
+    meas tran so_middle find v(so) at=1.4n
+    meas tran sob_middle find v(sob) at=1.4n
     let side = so_middle gt sob_middle
     if $&side eq $low_side
       set low = $middle_split
@@ -72,7 +83,10 @@ else
       set high = $middle_split
     end
   end
-  let offset_mv = 1000 * abs(($low + $high) / 2)
+  * above 0, the read of a 1 needs that much more split
+  let offset_signed_mv = 1000 * ($low + $high) / 2
+  let offset_mv = abs(offset_signed_mv)
+  echo "offset_signed_mv = $&offset_signed_mv"
   echo "offset_mv = $&offset_mv"
 end
 .endc

@@ -5,6 +5,10 @@
 .include spice/sram_column.spice
 .include spice/sram_slice.spice
 
+* The direct Newton attempt at the operating point never converges from its
+* all-zero start, so it goes straight to gmin stepping.
+.option noopiter
+
 .param half=5n edge=80p t0=3n
 
 * supply through 1 ohm
@@ -35,30 +39,21 @@ rd0 zero_s dz 100
 * macro slice, address 13
 xslice clk cen wen a0 a1 a2 a3 dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz d15 q15 pd vdd vss sram_slice
 
-* Q load: a kit flip-flop data input and 10 fF of wire
-xcapture qff 0 q15 vdd vdd vss sg13g2_dfrbpq_1
+* Q load: the input pair of a kit flip-flop's data pin (sg13g2_dfrbpq_1) and 10 fF of wire
+xcapture_n qd15 q15 vss vss sg13_lv_nmos w=0.42u l=0.13u
+xcapture_p qd15 q15 vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 cwire_q q15 vss 10f
 
 * preset: awake, idle, cell 13 and Q at 1, every other cell and the dummy row loaded
-.ic v(xslice.xheader.slp)=0 v(xslice.xheader.pdci)=0 v(xslice.xctrl.acti)=0 v(xslice.wlen)=0
-+ v(xslice.xtiming.fired)=0
-+ v(xslice.xcolumn15.xlatch_store)={vdd} v(xslice.xcolumn15.xlatch_storeb)=0
-+ v(xslice.xcolumn15.xcell0_q)=0 v(xslice.xcolumn15.xcell0_qb)={vdd} v(xslice.xcolumn15.xcell1_q)={vdd} v(xslice.xcolumn15.xcell1_qb)=0
-+ v(xslice.xcolumn15.xcell2_q)=0 v(xslice.xcolumn15.xcell2_qb)={vdd} v(xslice.xcolumn15.xcell3_q)={vdd} v(xslice.xcolumn15.xcell3_qb)=0
-+ v(xslice.xcolumn15.xcell4_q)=0 v(xslice.xcolumn15.xcell4_qb)={vdd} v(xslice.xcolumn15.xcell5_q)={vdd} v(xslice.xcolumn15.xcell5_qb)=0
-+ v(xslice.xcolumn15.xcell6_q)=0 v(xslice.xcolumn15.xcell6_qb)={vdd} v(xslice.xcolumn15.xcell7_q)={vdd} v(xslice.xcolumn15.xcell7_qb)=0
-+ v(xslice.xcolumn15.xcell8_q)=0 v(xslice.xcolumn15.xcell8_qb)={vdd} v(xslice.xcolumn15.xcell9_q)={vdd} v(xslice.xcolumn15.xcell9_qb)=0
-+ v(xslice.xcolumn15.xcell10_q)=0 v(xslice.xcolumn15.xcell10_qb)={vdd} v(xslice.xcolumn15.xcell11_q)={vdd} v(xslice.xcolumn15.xcell11_qb)=0
-+ v(xslice.xcolumn15.xcell12_q)=0 v(xslice.xcolumn15.xcell12_qb)={vdd} v(xslice.xcolumn15.xcell13_q)={vdd} v(xslice.xcolumn15.xcell13_qb)=0
-+ v(xslice.xcolumn15.xcell14_q)=0 v(xslice.xcolumn15.xcell14_qb)={vdd} v(xslice.xcolumn15.xcell15_q)={vdd} v(xslice.xcolumn15.xcell15_qb)=0
-+ v(xslice.xdummy_c0.q)=0 v(xslice.xdummy_c0.qb)={vdd} v(xslice.xdummy_c1.q)=0 v(xslice.xdummy_c1.qb)={vdd}
-+ v(xslice.xdummy_c2.q)=0 v(xslice.xdummy_c2.qb)={vdd} v(xslice.xdummy_c3.q)=0 v(xslice.xdummy_c3.qb)={vdd}
-+ v(xslice.xdummy_c4.q)=0 v(xslice.xdummy_c4.qb)={vdd} v(xslice.xdummy_c5.q)=0 v(xslice.xdummy_c5.qb)={vdd}
-+ v(xslice.xdummy_c6.q)=0 v(xslice.xdummy_c6.qb)={vdd} v(xslice.xdummy_c7.q)=0 v(xslice.xdummy_c7.qb)={vdd}
-+ v(xslice.xdummy_c8.q)=0 v(xslice.xdummy_c8.qb)={vdd} v(xslice.xdummy_c9.q)=0 v(xslice.xdummy_c9.qb)={vdd}
-+ v(xslice.xdummy_c10.q)=0 v(xslice.xdummy_c10.qb)={vdd} v(xslice.xdummy_c11.q)=0 v(xslice.xdummy_c11.qb)={vdd}
-+ v(xslice.xdummy_c12.q)=0 v(xslice.xdummy_c12.qb)={vdd} v(xslice.xdummy_c13.q)=0 v(xslice.xdummy_c13.qb)={vdd}
-+ v(xslice.xdummy_c14.q)=0 v(xslice.xdummy_c14.qb)={vdd} v(xslice.xdummy_c15.q)=0 v(xslice.xdummy_c15.qb)={vdd}
+* One node of each cell and latch is set, because ngspice holds every .ic node
+* through each iteration of the operating point, and the other follows.
+.ic v(xslice.xheader.slp)=0 v(xslice.xheader.pdci)=0 v(xslice.xctrl.acti)=0 v(xslice.wlen)=0 v(xslice.xtiming.fired)=0 v(xslice.xcolumn15.xlatch_store)={vdd}
++ v(xslice.xcolumn15.xcell0_q)=0 v(xslice.xcolumn15.xcell1_q)={vdd} v(xslice.xcolumn15.xcell2_q)=0 v(xslice.xcolumn15.xcell3_q)={vdd} v(xslice.xcolumn15.xcell4_q)=0 v(xslice.xcolumn15.xcell5_q)={vdd}
++ v(xslice.xcolumn15.xcell6_q)=0 v(xslice.xcolumn15.xcell7_q)={vdd} v(xslice.xcolumn15.xcell8_q)=0 v(xslice.xcolumn15.xcell9_q)={vdd} v(xslice.xcolumn15.xcell10_q)=0 v(xslice.xcolumn15.xcell11_q)={vdd}
++ v(xslice.xcolumn15.xcell12_q)=0 v(xslice.xcolumn15.xcell13_q)={vdd} v(xslice.xcolumn15.xcell14_q)=0 v(xslice.xcolumn15.xcell15_q)={vdd} v(xslice.xdummy_c0.q)=0 v(xslice.xdummy_c1.q)=0
++ v(xslice.xdummy_c2.q)=0 v(xslice.xdummy_c3.q)=0 v(xslice.xdummy_c4.q)=0 v(xslice.xdummy_c5.q)=0 v(xslice.xdummy_c6.q)=0 v(xslice.xdummy_c7.q)=0
++ v(xslice.xdummy_c8.q)=0 v(xslice.xdummy_c9.q)=0 v(xslice.xdummy_c10.q)=0 v(xslice.xdummy_c11.q)=0 v(xslice.xdummy_c12.q)=0 v(xslice.xdummy_c13.q)=0
++ v(xslice.xdummy_c14.q)=0 v(xslice.xdummy_c15.q)=0
 
 .control
 tran 50p 38n
@@ -124,10 +119,20 @@ let read0 = (q_le_on0 gt vhalf) * (q_le_off0 lt vhalf) * (sob0 gt vhalf) * (so0 
 let read1 = (q_le_on1 lt vhalf) * (q_le_off1 gt vhalf) * (so1 gt vhalf) * (sob1 lt vhalf)
 let reads_correct = read0 + read1
 
+* read access, CLK at the pin to Q at 50%, worse of the two reads
+meas tran clk_r0 when v(clk)=$&vhalf rise=2
+meas tran clk_r1 when v(clk)=$&vhalf rise=4
+meas tran q_r0 when v(q15)=$&vhalf fall=1 td=$&clk_r0
+meas tran q_r1 when v(q15)=$&vhalf rise=1 td=$&clk_r1
+let access0 = q_r0 - clk_r0
+let access1 = q_r1 - clk_r1
+let access_ns = 1e9 * (access0 * (access0 ge access1) + access1 * (access0 lt access1))
+
 * SO and SOB both high at any time
 let both = (v(xslice.xcolumn15.so) gt vhalf) * (v(xslice.xcolumn15.sob) gt vhalf)
 let so_sob_both_high = vecmax(both)
 
 print flip_ns bl_diff_mv reads_correct bl_diff_min_mv bl_diff_le_min_mv bl_swing_mv so_sob_both_high bl_restore_mv
+print access_ns
 .endc
 .end

@@ -81,7 +81,10 @@ def dut_include():
 def preset_include():
     lines = ["* array preset: typed out by benches/typeout.py, do not edit",
              "* Every cell and the dummy row start in a stored state, because balanced cells",
-             "* from the operating point draw crowbar current."]
+             "* from the operating point draw crowbar current. Only one node of each cell",
+             "* or latch is set: ngspice holds every .ic node through each iteration of the",
+             "* operating point, at a cost that grows with their number, and the other node",
+             "* follows through the cross-coupled pair."]
     lines += ic_lines(array_preset(PRESET))
     lines += ["", "* preset words, for the decks' checks"]
     lines += [f".csparam preset_w{word} = {PRESET[word]}" for word in range(WORDS)]
@@ -108,12 +111,20 @@ def bits_include():
 def macro_lines():
     pins = ["clk", "cen", "wen"] + address_pins() + [f"d{b}" for b in range(BITS)]
     pins += [f"q{b}" for b in range(BITS)] + ["pd", "vdd", "vss"]
-    lines = ["* supply through 1 ohm; the capture flip-flops have their own supply",
+    lines = ["* The direct Newton attempt at the whole macro's operating point never converges",
+             "* from its all-zero start, so it goes straight to gmin stepping, which reaches the",
+             "* same solution.",
+             ".option noopiter", "",
+             "* supply through 1 ohm; the capture flip-flops have their own supply",
              "vsupply vsup 0 {vdd}", "rsupply vsup vdd 1", "vground vss 0 0", "vload vdd_load 0 {vdd}", "",
              "* macro", "xmacro " + " ".join(pins) + " sram16x16", "",
-             "* Q loads: a kit flip-flop data input and 10 fF of wire"]
+             "* Q loads: the data input of a kit flip-flop (sg13g2_dfrbpq_1, whose D drives one",
+             "* 0.42 um inverter pair) and 10 fF of wire",
+             "* Only the input pair is simulated, because the rest of the flip-flop never",
+             "* switches with its clock held low and would cost 30 devices a bit."]
     for bit in range(BITS):
-        lines.append(f"xcapture{bit} qff{bit} 0 q{bit} vdd_load vdd_load vss sg13g2_dfrbpq_1")
+        lines.append(f"xcapture{bit}_n qd{bit} q{bit} vss vss sg13_lv_nmos w=0.42u l=0.13u")
+        lines.append(f"xcapture{bit}_p qd{bit} q{bit} vdd_load vdd_load sg13_lv_pmos w=0.42u l=0.13u")
         lines.append(f"cwire_q{bit} q{bit} vss 10f")
     return lines
 
@@ -131,8 +142,7 @@ def q_preset(q_word):
     nodes = []
     for bit in range(BITS):
         value = (q_word >> bit) & 1
-        latch = f"xmacro.xcolumn{bit}.xlatch"
-        nodes += [f"v({latch}_store)={level(value)}", f"v({latch}_storeb)={level(1 - value)}"]
+        nodes.append(f"v(xmacro.xcolumn{bit}.xlatch_store)={level(value)}")
     return nodes
 
 
@@ -146,19 +156,15 @@ def cell_nodes(word, bit):
 
 def dummy_preset():
     # the dummy row's cells, which would otherwise start balanced and draw crowbar current
-    nodes = []
-    for column in range(BITS):
-        nodes += [f"v(xmacro.xdummy_c{column}.q)=0", f"v(xmacro.xdummy_c{column}.qb)={{vdd}}"]
-    return nodes
+    return [f"v(xmacro.xdummy_c{column}.q)=0" for column in range(BITS)]
 
 
 def array_preset(contents):
     nodes = dummy_preset()
     for word in range(WORDS):
         for bit in range(BITS):
-            q, qb = cell_nodes(word, bit)
-            value = (contents[word] >> bit) & 1
-            nodes += [f"{q}={level(value)}", f"{qb}={level(1 - value)}"]
+            q, _ = cell_nodes(word, bit)
+            nodes.append(f"{q}={level((contents[word] >> bit) & 1)}")
     return nodes
 
 
@@ -170,19 +176,41 @@ def ic_lines(nodes):
     return lines
 
 
+def bus_data(operations):
+    """D for every cycle: the word written, and in a read a word that makes the bus
+    toggle as random data does (half of the bits a cycle) on its way to the next write."""
+    data = []
+    for index, (kind, _, word) in enumerate(operations):
+        if kind == "W":
+            data.append(word)
+            continue
+        previous = data[-1] if data else 0
+        later = [entry[2] for entry in operations[index + 1:] if entry[0] == "W"]
+        changing = previous ^ later[0] if later else 0
+        steady = [bit for bit in range(BITS) if not (changing >> bit) & 1]
+        flips = max(0, (BITS - bin(changing).count("1")) // 2)
+        mask = sum(1 << bit for bit in steady[:flips])
+        data.append(previous ^ mask)
+    return data
+
+
+def rising_edges_per_bit_cycle(data):
+    rising = sum(bin(~before & after & 0xFFFF).count("1") for before, after in zip([0] + data, data))
+    return rising / (BITS * len(data))
+
+
 def access_cycles(operations, first_edge, initial_q):
     """Input waves, and for each read its cycle edge and expected word."""
     waves = Waves({"clk": 0, "cen": 1, "wen": 1, "pd": 0,
                    **{pin: 0 for pin in address_pins()}, **{f"d{b}": 0 for b in range(BITS)}})
     reads = []
-    for index, (kind, word, data) in enumerate(operations):
+    for index, ((kind, word, data), bus) in enumerate(zip(operations, bus_data(operations))):
         edge = first_edge + index * PERIOD
         change = max(edge - PERIOD / 2, 0.0)
         waves.set("cen", change, 0)
         waves.set("wen", change, 0 if kind == "W" else 1)
         waves.set_word("a", 4, change, word)
-        if kind == "W":
-            waves.set_word("d", BITS, change, data)
+        waves.set_word("d", BITS, change, bus)
         waves.set("clk", edge, 1)
         waves.set("clk", edge + PERIOD / 2, 0)
         if kind == "R":
@@ -211,6 +239,9 @@ def pattern_deck(title, notes, operations, initial_q):
     first_edge = 2.0
     waves, reads = access_cycles(operations, first_edge, initial_q)
     stop = first_edge + len(operations) * PERIOD
+    activity = rising_edges_per_bit_cycle(bus_data(operations))
+    notes = notes + ["D carries the word written, and in each read a word that toggles it as random",
+                     f"data would, so it rises {activity:.3f} times a bit a cycle (random data: 0.25)."]
     lines = [f"* {title}", *[f"* {note}" for note in notes],
              "* Typed out by benches/typeout.py, do not edit.", "",
              ".include spice/sram_column.spice", ".include spice/sram16x16.spice", ""]
@@ -224,7 +255,8 @@ def pattern_deck(title, notes, operations, initial_q):
     lines += ["", "* supply power over every cycle",
               f"meas tran supply_current avg i(vsupply) from={first_edge:g}n to={stop:g}n",
               "let power_uw = -1e6 * supply_current * v(vsup)[0]",
-              "print bits_correct power_uw", ".endc", ".end", ""]
+              f"let d_rising_per_bit_cycle = {activity:.3f}",
+              "print bits_correct power_uw d_rising_per_bit_cycle", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

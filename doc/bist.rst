@@ -18,7 +18,8 @@ reset_n                   input      Reset, active low. Asserting it clears ever
                                      at once. Its release takes effect after two rising
                                      edges.
 start                     input      A rising edge of start, sampled at a rising edge of
-                                     clock, begins a run. It is ignored during a run.
+                                     clock, begins a run. It is ignored during a run,
+                                     and a start held high through reset begins none.
 first_address[3:0]        input      First word of the range, sampled with start
 last_address[3:0]         input      Last word of the range, sampled with start
 busy                      output     High from the edge that samples start until done rises
@@ -63,7 +64,9 @@ raises done 10n + 2 rising edges after the edge that sampled start, which is
 
 The reported address belongs to the first read of the run that did not match, in
 test order. Faults that show in the same element are therefore reported at the
-lowest address in an up element and the highest in a down element.
+lowest address in an up element and the highest in a down element. In simulation
+a Q bit that is X or Z counts as a mismatch, so an unknown read gives a known fail
+with its address instead of an unknown pass.
 
 Timing
 ------
@@ -97,7 +100,9 @@ lowered and tWAKE waited) and PD must stay low during the run. To test the array
 #. Release reset_n and wait two clock cycles.
 #. Set first_address and last_address (0 and 15 for the whole array).
 #. Raise start on a falling edge of clock and keep it high for at least one cycle.
-   start must have been low at the previous rising edge.
+   start must have been low at the previous rising edge. While reset_n is low,
+   start counts as high, so a start held high through reset must fall and rise
+   again before a run begins.
 #. Wait for done, then read pass and failing_address. They hold until the next run.
 #. Lower start before the next run.
 
@@ -136,8 +141,12 @@ array by hierarchical access after every falling edge of CLK, which comes after 
 write of that cycle, so the model itself carries no fault switch. A case fails when
 its verdict or address differs from the file, when done does not rise within 400
 cycles, when pass or failing_address is unknown, when the model has marked a word of
-the range unknown (its response to a setup, hold or pulse-width violation), or when
-the system's inputs do not reach the macro after done. The script stops with an
+the range unknown (its response to a setup, hold or pulse-width violation, the
+cells of an unknown fault left out), or when the system's inputs do not reach the
+macro after done. A case of kind held first asserts reset_n for two cycles with
+start high and keeps start high for eight cycles after the release. It fails when
+busy or done rises in that time, and then runs from a start edge like any other.
+The script stops with an
 error when a file is missing, a case line cannot be parsed or the simulation runs
 past 40,000 cycles.
 
@@ -167,11 +176,20 @@ Stuck-at-0 at word 6                   6-6      idle      fail at 6
 Stuck-at-1 at words 0 and 5            14-1     idle      fail at 0
 Stuck-at-0 at word 9                   0-15     busy      fail at 9
 Two coupling faults inside one word    0-15     idle      fail at 6, fail at 11
+Unknown cell at word 9                 0-15     idle      fail at 9
+Unknown cells at words 11 and 5        0-15     idle      fail at 5
+Unknown cells at words 2 and 14        3-12     idle      pass (outside range)
+Start held through reset, good memory  0-15     idle      no run in reset, pass
+Start held through reset, stuck-at-1   0-15     idle      no run in reset, fail
+at word 8                                                 at 8
 Two coupling faults inside one word    0-15     idle      pass, listed misses
 =====================================  =======  ========  =====================
 
-All 32 cases ran. 30 gave the expected result and two are listed misses, so the
-bench printed ``failures = 0`` and ``listed_misses = 2``. The listed misses are
+All 37 cases ran. 35 gave the expected result and two are listed misses, so the
+bench printed ``failures = 0`` and ``listed_misses = 2``. The controller before
+the changes for unknown reads and held starts failed four of them: both cases with
+an unknown cell in the range ended with pass unknown and address 0, and in both
+held cases the held start began a run as soon as reset was released. The listed misses are
 coupling faults between two bits of one word in which the aggressor's transition
 forces the value that the same write puts into the victim (rising forces 1,
 falling forces 0). Solid backgrounds always write both bits alike, so March C-
@@ -203,25 +221,26 @@ signoff/sram16x16.toml bist_flow`` gave:
 Figure                          Result
 ==============================  ============================================
 Routing violations              0
-Slack, slow (1.08 V, 125 C)     0.298 ns, hold, reset synchroniser's second
-                                stage. Worst setup 1.520 ns, system_data[7]
-                                to macro_data[7]
+Slack, slow (1.08 V, 125 C)     0.297 ns, hold, reset synchroniser's second
+                                stage. Worst setup 1.499 ns, start to
+                                address[0]
 Slack, fast (1.32 V, -40 C)     0.126 ns, hold, the same path. Worst setup
-                                1.798 ns, the same path
-Hold at the macro pins          0.338 ns slow, 0.144 ns fast, system_data[2]
-                                to macro_data[2]
-Cells                           263 after synthesis, 369 after repair and
+                                1.801 ns, system_data[2] to macro_data[2]
+Hold at the macro pins          0.341 ns slow, 0.145 ns fast, system_data[0]
+                                to macro_data[0]
+Cells                           245 after synthesis, 351 after repair and
                                 clock tree (43 flip-flops), without fill
-Area                            5084 um2 of cells in a 12207 um2 core
-Run time                        101 s of flow on two cores
+Area                            4912 um2 of cells in a 11532 um2 core
+Run time                        102 s of flow on two cores
 ==============================  ============================================
 
 Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/bist_compare_inverted.patch`` inverts the compare of the fifth
-element (down, read 0xFFFF, write 0x0000). Applied with ``patch -p1`` to a copy of
-the tree, it made the bist bench print ``failures = 9``. The four good-memory
-cases and the case with faults outside the range failed at the last address of
-their range. The two coupling faults that March C- first sees in the fifth or sixth
+element (down, read 0xFFFF, write 0x0000), which then expects 0x0000. Applied
+with ``patch -p1`` to a copy of the tree, it made the bist bench print
+``failures = 11``. The four good-memory cases, the held case on a good memory and
+the two cases with faults outside the range failed at the last address of their
+range. The two coupling faults that March C- first sees in the fifth or sixth
 element, and the two listed misses, were reported at address 15.

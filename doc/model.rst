@@ -102,11 +102,13 @@ How the parameters are made
 
 The ``model`` bench (``benches/model/model_bench.py``, run by signoff with the
 corner's models and the block netlists, the column extracted) simulates the read
-path in three block decks, writes the parameter set, reads word 9 with the model
-in Icarus, and reads the same word from the whole macro. It prints each stage,
-``model_access_ns``, ``transistor_access_ns`` and ``access_error_pct``, which is
-100 times the difference over the transistors' access. The locked row
-model_access holds it to 10% at every corner.
+path in two block decks, writes the parameter set, reads word 9 with the model in
+Icarus, and reads the same word from the whole macro. It prints each stage,
+``model_access_ns``, ``transistor_access_ns``, ``access_error_pct`` (100 times the
+difference over the transistors' access, either way) and
+``model_over_transistors_pct`` (the same with its sign, negative when the model is
+faster). The locked row model_access holds the error to 10% at every corner, and
+the row model_not_optimistic holds the signed figure at 0 or more.
 
 .. list-table::
    :header-rows: 1
@@ -114,19 +116,19 @@ model_access holds it to 10% at every corner.
    * - Deck
      - Blocks and loads
      - Measures
-   * - ``ctrl.sp``
-     - Control and header, with the decoder and the timing block on WLEN and the
-       latched address. Pins through 100 ohm with 80 ps edges.
-     - ``clk_to_wlen``, and the edges of WLEN and PRE_N
-   * - ``se_timing.sp``
-     - Timing block with the macro's dummy row and wire, the decoder on WLEN and
-       WLON, and the slice's gate estimate on SAE and LE
-     - WLEN to SAEN, and the edges of WLON, SAEN and LEI
+   * - ``periphery.sp``
+     - The one-column slice (``spice/sram_slice.spice``): header, control,
+       decoder, timing block and dummy row with the macro's wires, the far column
+       extracted and the other 15 as their gate loads and extracted wire. Pins
+       through 100 ohm with 80 ps edges, Q loaded as in the macro benches.
+     - ``clk_to_wlen``, ``wlen_to_wordline`` and ``wordline_pulse`` at column 15,
+       and the waveforms of WLEN, WLON, PRE_N, SAEN and LEI
    * - ``array.sp``
      - Decoder driving word line 9 through the macro's wire into the 16 extracted
        columns, the kit's SAE and LE drivers on the macro's wires, and Q into a
-       kit flip-flop and 10 fF
-     - ``wlen_to_wordline``, SAEN to SAE, ``sae_to_so`` and ``le_to_q``
+       kit flip-flop and 10 fF. WLEN, WLON, PRE_N, SAEN and LEI repeat the
+       periphery deck's waveforms through 100 ohm.
+     - ``sae_to_so`` and ``le_to_q`` over the 16 columns
    * - ``read.sp``
      - The whole macro with its Q loads
      - The transistors' access, CLK to the last Q bit
@@ -134,17 +136,27 @@ model_access holds it to 10% at every corner.
      - The model with the new parameter set
      - The model's access
 
-``wordline_pulse`` is the timing deck's WLEN to SAEN, plus SAEN to SAE, less
-``wlen_to_wordline``. Each block inside the read path is driven through 100 ohm
-by a ramp that has the 20% to 80% time of the edge that the block before it gave,
-placed at that edge's 50% time. WLEN, WLON, SAEN, LEI and PRE_N are driven so.
-With 80 ps edges on WLEN and SAEN instead, the model came out 3.7% faster than
-the transistors at tt, because the real WLEN and SAEN edges are slower.
+The periphery stages come from one run of the slice, so the control, decoder and
+timing block switch together on one header, with WLEN, WLON and SAEN driven by
+their own gates and every line carrying the columns' load, as in the macro. The
+array deck repeats the slice's own edges point by point, from 0.2 ns before the
+clock edge, rather than straight ramps. It does so through behavioural sources,
+which set no breakpoints, so that the deck takes time steps like the whole
+macro's. With PWL sources it stepped about five times as finely and read 18 ps
+faster than the macro from the macro's own edges at ff_hot. For each absent column the slice carries
+that column's extracted wire and the gate of every device on the line, so its
+periphery carries the macro's loads. Set against copies of the whole-macro read
+that saved every stage edge, the slice's CLK to SAE came out 76 ps longer than the
+macro's at ss_cold and 22 ps longer at ff_hot, and the array deck, driven by the
+slice's edges, 10 ps and 9 ps shorter from SAE to the last Q bit, because the later
+SAE leaves more time for the bit lines to develop.
 
 Both reads preset the array from the macro benches' preset and Q to 3CA5, the
-complement of word 9 (C35A), so every Q bit moves. The bench fails when a
-simulation reports an error, when any edge it looks for is missing, when a column
-raises both or neither of SO and SOB, or when Q does not end at C35A.
+complement of word 9 (C35A), so every Q bit moves. The slice takes the presets of
+its own column and of the dummy row. The bench fails when a simulation reports an
+error, when any edge it looks for is missing, when WLON falls before word line 9
+reaches its far end, when a column raises both or neither of SO and SOB, or when Q
+does not end at C35A.
 
 To write a parameter set into ``rtl/``, run the bench by hand with ``--install``
 and the signoff variables set, or copy the set from a signoff run folder. Every
@@ -153,8 +165,10 @@ set names its writer and corner in its first line.
 Results
 -------
 
-The figures below are those of the clean-clone CI run started 2026-12-25 03:56 UTC.
-Times are in ns.
+The figures below are those of ``signoff sim signoff/sram16x16.toml model --corner
+CORNER -j 2``, one corner at a time, on the netlists of 2026-12-25 10:12 UTC, and
+the parameter sets in ``rtl/`` are copied from these runs. Times are in ns, and
+the last column is ``model_over_transistors_pct``.
 
 .. list-table::
    :header-rows: 1
@@ -167,66 +181,65 @@ Times are in ns.
      - ``le_to_q``
      - Model
      - Transistors
-     - Error (%)
+     - Model over transistors (%)
    * - tt
-     - 0.2066
-     - 0.3864
-     - 0.6457
-     - 0.4117
-     - 0.2903
-     - 1.941
-     - 2.002
-     - 3.0
+     - 0.1183
+     - 0.3602
+     - 0.6701
+     - 0.4111
+     - 0.2937
+     - 1.853
+     - 1.810
+     - 2.36
    * - ss_cold
-     - 0.3228
-     - 0.6145
-     - 1.0037
-     - 0.7000
-     - 0.4874
-     - 3.128
-     - 3.230
-     - 3.2
+     - 0.1753
+     - 0.5838
+     - 1.0457
+     - 0.6982
+     - 0.4857
+     - 2.989
+     - 2.888
+     - 3.49
    * - ff_hot
-     - 0.1612
-     - 0.2973
-     - 0.4866
-     - 0.2956
-     - 0.2196
-     - 1.460
-     - 1.508
-     - 3.2
+     - 0.0930
+     - 0.2687
+     - 0.4947
+     - 0.2954
+     - 0.2245
+     - 1.376
+     - 1.355
+     - 1.59
    * - sf_cold
-     - 0.2730
-     - 0.5170
-     - 0.7916
-     - 0.5508
-     - 0.3745
-     - 2.507
-     - 2.580
-     - 2.8
+     - 0.1483
+     - 0.4778
+     - 0.8208
+     - 0.5403
+     - 0.3753
+     - 2.363
+     - 2.311
+     - 2.24
    * - fs_hot
-     - 0.2604
-     - 0.4915
-     - 0.8146
-     - 0.5263
-     - 0.3944
-     - 2.487
-     - 2.549
-     - 2.4
+     - 0.1479
+     - 0.4629
+     - 0.8623
+     - 0.5204
+     - 0.3912
+     - 2.385
+     - 2.323
+     - 2.68
 
-The model is 2.4% to 3.2% faster than the transistors at every corner. Before
-the sense amplifier's last change, a copy of the whole-macro read at tt that saved
-the stage edges put the model's 43 ps shortfall between WLEN and SAE, that is in
-the decoder and the dummy row's path, and the other stages within 3 ps. In the CI
-run the bench took 151 s to 188 s of CPU a corner, 57% to 67% of it in the
-whole-macro read, most of that in its operating point.
+The model is 1.6% to 3.5% slower than the transistors at every corner. The earlier
+bench, whose control and timing decks each ran alone on their own header and
+drove the next block with straight ramps, gave a model 2.4% to 3.2% faster than
+the transistors in the clean-clone CI run. The bench took 94 s to 135 s of CPU a
+corner, about half of it in the whole-macro read.
 
 A delay cell added between the SAEN gate and the SAE driver (the planted fault
 ``tests/faults/se_timing_slip.patch``) moves the model and the transistors
 together, so model_access still passes and the fault is caught by the macro's
 read_access at ss_cold. The model and transistor columns below come from the
-model bench on a patched copy of the design before the sense amplifier's last
-change, and the macro bench's access from the faults of the clean-clone CI run
+earlier model bench on a patched copy of the design before the sense amplifier's
+last change, and the macro bench's access from the faults of the clean-clone CI run
 started 2026-12-25 03:56 UTC:
 
 .. list-table::

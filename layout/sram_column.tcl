@@ -29,7 +29,7 @@ for {set edge 0} {$edge <= 16} {incr edge} {
 # SAE line of the sense amplifier, in its own um
 set sense_sae 28.11
 
-# Metal4 straps over the whole height (net, left, right)
+# Metal4 straps (net, left, right)
 set column_straps {
     {VDDP 0.10 0.50}
     {VSS  0.75 1.15}
@@ -64,6 +64,12 @@ foreach block {precharge write_driver sense_amp out_latch} {
     draw_sram_$block
     label_sram_$block
 }
+
+# write the sense amplifier alone for its own sign-off
+load sram_sense_amp
+select top cell
+gds write build/layout/sram_sense_amp.gds
+
 set cell_bottoms {}
 foreach cell {sram_array sram_precharge sram_write_driver sram_sense_amp sram_out_latch} {
     dict set cell_bottoms $cell [column_cell_bottom $cell]
@@ -98,11 +104,15 @@ foreach bottom [lrange $bottoms 1 end] {
 }
 
 # run the straps
+# DL enters at the foot and serves only the write driver, so its strap ends at the
+# driver's DL rail instead of running on over the array.
 set column_top $column_top_xarray
 set column_bottom [lindex $bottoms end]
+set dl_top [expr {[dict get $origins sram_write_driver] + 4.99 + 0.15}]
 foreach strap $column_straps {
     lassign $strap net left right
-    paint_rect metal4 $left $column_bottom $right $column_top
+    set top [expr {$net eq "DL" ? $dl_top : $column_top}]
+    paint_rect metal4 $left $column_bottom $right $top
 }
 
 # drop a Via3 where a strap crosses a rail of its own net

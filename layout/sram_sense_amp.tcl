@@ -75,25 +75,49 @@ namespace eval sense_amp {
         return [expr {$tie - 0.15}]
     }
 
-    # input pair XMIN1 and XMIN2, fingers ABBA ABBA ABBA from the bottom
+    # input pair XMIN1 and XMIN2, fingers AABBBBAAAABB from the bottom
+    # TAIL takes every second row and both ends, so DIODE and OUT each get three
+    # shared rows, and the order turned end for end swaps them with BL and BLB.
     proc input_pair {bottom} {
         set pitch 0.51
         set first [expr {$bottom + 0.35}]
         set last [expr {$first + 12 * $pitch}]
         paint_rect ndiff 1.00 [expr {$first - 0.15}] 2.00 [expr {$last + 0.15}]
 
-        # node rows, DIODE at the ends
-        set nodes {DIODE TAIL OUT TAIL DIODE TAIL OUT TAIL DIODE TAIL OUT TAIL DIODE}
+        # node rows
+        set nodes {TAIL DIODE TAIL OUT TAIL OUT TAIL DIODE TAIL DIODE TAIL OUT TAIL}
         array set track {DIODE 1.91 TAIL 1.50 OUT 1.09}
         for {set index 0} {$index <= 12} {incr index} {
             set y [expr {$first + $index * $pitch}]
-            paint_cut_row ndc $y 1.07 1.93
-            paint_rect m1 0.93 [expr {$y - 0.13}] 2.07 [expr {$y + 0.13}]
-            paint_cut via1 $track([lindex $nodes $index]) $y
+            set node [lindex $nodes $index]
+            set left 0.93
+            set right 2.07
+            set cuts {1.07 1.93}
+            if {$index == 1} {
+                set left 1.33
+                set cuts {1.39 1.93}
+            } elseif {$index == 11} {
+                set right 1.67
+                set cuts {1.07 1.61}
+            }
+            paint_cut_row ndc $y {*}$cuts
+            paint_rect m1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+            if {$index < 12} {
+                paint_cut via1 $track($node) $y
+            }
         }
 
+        # top TAIL rows joined on Metal1 around the last OUT row
+        # The centre track cannot reach the top row, where SAE comes down to the
+        # line. The link has a twin around the first DIODE row, so that DIODE and
+        # OUT stay mirror images.
+        set row10 [expr {$first + 10 * $pitch}]
+        set row2 [expr {$first + 2 * $pitch}]
+        paint_rect m1 1.85 [expr {$row10 - 0.13}] 2.07 [expr {$last + 0.13}]
+        paint_rect m1 0.93 [expr {$first - 0.13}] 1.15 [expr {$row2 + 0.13}]
+
         # gates, BL pads on the left and BLB pads on the right
-        set order {A B B A A B B A A B B A}
+        set order {A A B B B B A A A A B B}
         for {set index 0} {$index < 12} {incr index} {
             set y [expr {$first + ($index + 0.5) * $pitch}]
             if {[lindex $order $index] eq "A"} {
@@ -107,12 +131,15 @@ namespace eval sense_amp {
             }
         }
 
-        # dummy gates beyond both ends, joined on the left
-        # They are poly only. A dummy finger on the row's diffusion would share DIODE
-        # with the end finger, and LVS keeps a device whose terminals differ.
+        # dummy gates beyond both ends, tied down along both edges
+        # They are poly only. Diffusion dummies on TAIL made Magic put the whole TAIL
+        # diffusion on the dummy a second time (3.1 um2), and the late tail fall left
+        # the latch to decide at sf_cold.
         set top [expr {$last + 0.35}]
-        paint_rect poly 0.20 $bottom 2.18 [expr {$bottom + 0.13}]
-        paint_rect poly 0.20 [expr {$top - 0.13}] 2.18 $top
+        paint_rect poly 0.20 $bottom 2.80 [expr {$bottom + 0.13}]
+        paint_rect poly 0.20 [expr {$top - 0.13}] 2.80 $top
+        paint_rect poly 0.20 $bottom 0.33 $top
+        paint_rect poly 2.67 $bottom 2.80 $top
 
         # bit-line straps up to the lane jogs
         set low [expr {$first + 0.5 * $pitch - 0.13}]
@@ -166,7 +193,8 @@ namespace eval sense_amp {
         paint_rect m1 1.42 [expr {$pad + 0.02}] 1.58 $vdd
         paint_cut via1 1.50 $vdd
 
-        # mirror XMP1 XMP2 XMP2 XMP1, DIODE at both ends and OUT in the middle
+        # mirror XMP2 XMP2 XMP1 XMP1, VDD at both ends and between the halves
+        # OUT and DIODE each take one shared column, mirror images about the centre.
         set mirror [expr {$vdd + 0.25}]
         set mirror_top [expr {$mirror + 2.5}]
         paint_rect pdiff 0.33 $mirror 2.67 $mirror_top
@@ -187,15 +215,15 @@ namespace eval sense_amp {
             paint_cut pc [expr {$pad_x + 0.15}] $vdd
         }
 
-        # mirror wiring, VDD down, OUT up to its track, DIODE over the top
-        paint_rect m1 0.91 $vdd 1.07 [expr {$mirror + 2.40}]
-        paint_rect m1 1.93 $vdd 2.09 [expr {$mirror + 2.40}]
-        paint_rect m1 1.42 [expr {$mirror + 0.10}] 1.58 [expr {$mirror + 2.83}]
-        paint_rect m1 0.935 [expr {$mirror + 2.61}] 1.58 [expr {$mirror + 2.83}]
-        paint_cut via1 1.09 [expr {$mirror + 2.72}]
-        paint_rect m1 0.40 [expr {$mirror + 0.10}] 0.56 [expr {$mirror + 3.23}]
-        paint_rect m1 2.44 [expr {$mirror + 0.10}] 2.60 [expr {$mirror + 3.23}]
-        paint_rect m1 0.40 [expr {$mirror + 3.01}] 2.60 [expr {$mirror + 3.23}]
+        # mirror wiring, VDD down, OUT up to its track, DIODE onto the gates
+        foreach x {0.48 1.50 2.52} {
+            paint_rect m1 [expr {$x - 0.08}] $vdd [expr {$x + 0.08}] [expr {$mirror + 2.40}]
+        }
+        paint_rect m1 0.91 [expr {$mirror + 0.10}] 1.07 [expr {$mirror + 2.75}]
+        paint_rect m1 0.91 [expr {$mirror + 2.45}] 1.22 [expr {$mirror + 2.75}]
+        paint_cut via1 1.09 [expr {$mirror + 2.60}]
+        paint_rect m1 1.93 [expr {$mirror + 0.10}] 2.09 [expr {$mirror + 3.23}]
+        paint_rect m1 1.115 [expr {$mirror + 3.01}] 2.09 [expr {$mirror + 3.23}]
         paint_cut via1 1.91 [expr {$mirror + 3.12}]
 
         # XMBAL between dummy fingers, every diffusion on VDD
@@ -235,7 +263,6 @@ namespace eval sense_amp {
         variable mark
         set mark(sae_up) [expr {$pad - 0.28}]
         set mark(out_top) [expr {$load - 0.30}]
-        set mark(diode_top) [expr {$mirror + 3.12}]
         return $top
     }
 
@@ -255,16 +282,16 @@ namespace eval sense_amp {
 
         # XMC2N and XMC1N, LATCH left, VSS centre, SAEB right
         paint_rect ndiff 0.78 [expr {$nrow - 0.15}] 1.65 [expr {$nrow + 0.15}]
-        paint_rect ndiff 1.65 [expr {$nrow - 0.075}] 1.99 [expr {$nrow + 0.075}]
-        paint_rect ndiff 1.99 [expr {$nrow - 0.15}] 2.29 [expr {$nrow + 0.15}]
-        foreach x {0.93 1.50 2.14} {
+        paint_rect ndiff 1.65 [expr {$nrow - 0.075}] 2.03 [expr {$nrow + 0.075}]
+        paint_rect ndiff 2.03 [expr {$nrow - 0.15}] 2.33 [expr {$nrow + 0.15}]
+        foreach x {0.93 1.50 2.18} {
             paint_cut ndc $x $nrow
         }
-        paint_rect m1 1.99 [expr {$nrow - 0.13}] 2.27 [expr {$nrow + 0.13}]
+        paint_rect m1 1.99 [expr {$nrow - 0.13}] 2.31 [expr {$nrow + 0.13}]
 
-        # XMC1N drawn 0.2 um long, up to the SAE pad
+        # XMC1N drawn 0.24 um long, up to the SAE pad
         # A slower SAEB fall lengthens the boost and holds LATCH off until the first stage has moved.
-        paint_rect poly 1.72 [expr {$nrow - 0.255}] 1.92 $sae
+        paint_rect poly 1.72 [expr {$nrow - 0.255}] 1.96 $sae
         paint_rect m1 1.345 [expr {$nrow - 0.19}] 1.655 [expr {$nrow + 0.105}]
         paint_cut via1 1.50 $nrow
 
@@ -334,11 +361,12 @@ namespace eval sense_amp {
         variable mark
         set top [expr {$bottom + 3.0}]
         paint_rect ndiff 0.84 $bottom 2.16 $top
-        paint_rect ndiff 0.27 $bottom 0.84 [expr {$bottom + 1.00}]
-        paint_rect ndiff 2.16 $bottom 2.73 [expr {$bottom + 1.00}]
+        paint_rect ndiff 0.27 $bottom 0.84 [expr {$bottom + 2.00}]
+        paint_rect ndiff 2.16 $bottom 2.73 [expr {$bottom + 2.00}]
         foreach x {0.42 2.58} {
-            paint_cut ndc $x [expr {$bottom + 0.25}]
-            paint_cut ndc $x [expr {$bottom + 0.75}]
+            foreach y {0.25 0.75 1.25 1.75} {
+                paint_cut ndc $x [expr {$bottom + $y}]
+            }
         }
         foreach x {0.99 1.50 2.01} {
             paint_cut_column ndc $x [expr {$bottom + 0.07}] [expr {$top - 0.07}]
@@ -365,17 +393,12 @@ namespace eval sense_amp {
         paint_cut via1 1.91 $foot
         paint_rect m1 1.395 [expr {$bottom + 2.45}] 1.605 [expr {$bottom + 2.75}]
         paint_cut via1 1.50 [expr {$bottom + 2.60}]
-        paint_rect m1 0.34 [expr {$bottom - 0.35}] 0.53 [expr {$bottom + 0.88}]
-        paint_rect m1 2.47 [expr {$bottom - 0.85}] 2.66 [expr {$bottom + 0.88}]
-
-        # extra DECB drain up the right edge
-        # DECA carries the longer XPCA drain and a Metal1 run beside the VDD strip, so the
-        # latch favoured DECB. This strip and the wider XPCB drain even the two nodes.
-        paint_rect ndiff 2.46 [expr {$bottom + 1.00}] 2.73 [expr {$bottom + 2.20}]
+        paint_rect m1 0.34 [expr {$bottom - 0.35}] 0.53 [expr {$bottom + 1.88}]
+        paint_rect m1 2.47 [expr {$bottom - 0.85}] 2.66 [expr {$bottom + 1.88}]
 
         # cross-coupled gates: DECA on Metal1, DECB on poly
-        paint_rect poly 0.61 [expr {$bottom - 0.765}] 0.77 [expr {$bottom + 1.18}]
-        paint_rect poly 2.23 [expr {$bottom - 0.37}] 2.39 [expr {$bottom + 1.18}]
+        paint_rect poly 0.61 [expr {$bottom - 0.765}] 0.77 [expr {$bottom + 2.18}]
+        paint_rect poly 2.23 [expr {$bottom - 0.37}] 2.39 [expr {$bottom + 2.18}]
         paint_rect poly 2.06 [expr {$bottom - 0.37}] 2.36 [expr {$bottom - 0.07}]
         paint_cut pc 2.21 [expr {$bottom - 0.22}]
         paint_rect m1 0.37 [expr {$bottom - 0.35}] 2.29 [expr {$bottom - 0.09}]
@@ -425,8 +448,10 @@ namespace eval sense_amp {
         paint_rect pdiff 0.92 [expr {$left_drain - 0.15}] 1.22 $strip
         paint_rect pdiff 1.78 [expr {$right_drain - 0.15}] 2.08 $strip
 
-        # XPCB drain widened to the left, the rest of the DECB balance
-        paint_rect pdiff 0.35 [expr {$left_drain - 0.25}] 0.92 [expr {$left_drain + 0.15}]
+        # XPCB drain widened to the left
+        # XPCA's drain hangs 0.5 um lower, so this pad gives XPCB the same drain area
+        # and edge (0.31 um2) and DECA and DECB the same junctions.
+        paint_rect pdiff 0.35 [expr {$left_drain - 0.15}] 0.92 [expr {$left_drain + 0.113}]
 
         # gates and drains of XPCB and XPCA
         paint_rect poly 0.55 [expr {$cross - 0.065}] 1.40 [expr {$cross + 0.065}]
@@ -560,8 +585,9 @@ namespace eval sense_amp {
         set first $mark(first)
 
         # OUT and FOOTA on the left track, DIODE and FOOTB on the right one
+        # DIODE runs on past its via as far as OUT, to match its length.
         set gates [expr {$mark(latch_top) + 0.22}]
-        foreach {x upper} [list 1.09 $mark(out_top) 1.91 $mark(diode_top)] {
+        foreach {x upper} [list 1.09 $mark(out_top) 1.91 $mark(out_top)] {
             paint_rect m2 [expr {$x - 0.10}] [expr {$gates - 0.155}] [expr {$x + 0.10}] [expr {$upper + 0.155}]
             paint_rect m2 [expr {$x - 0.10}] [expr {$mark(out_foot) - 0.155}] [expr {$x + 0.10}] [expr {$mark(latch_foot) + 0.155}]
         }
@@ -577,7 +603,7 @@ namespace eval sense_amp {
         # centre track: TAIL, SAE, VSS, LATCHTAIL, DECA and VSS again
         # DECA joins the track only below the foot tracks. Between FOOTA and FOOTB it
         # would take their fall when LATCH rises and tip the latch toward OUT.
-        paint_rect m2 1.40 [expr {$mark(tail) - 0.155}] 1.60 [expr {$first + 11 * 0.51 + 0.155}]
+        paint_rect m2 1.40 [expr {$mark(tail) - 0.155}] 1.60 [expr {$first + 10 * 0.51 + 0.155}]
         paint_rect m2 1.40 [expr {$mark(sae) - 0.155}] 1.60 [expr {$mark(sae_up) + 0.155}]
         paint_rect m2 1.40 [expr {$mark(latch_vss) - 0.155}] 1.60 $mark(tail_tie)
         paint_rect m2 1.40 [expr {$mark(latch_lt) - 0.155}] 1.60 [expr {$mark(latch_tail) + 0.155}]

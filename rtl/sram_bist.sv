@@ -66,6 +66,7 @@ module sram_bist (
   logic       check_valid;
   logic [2:0] check_element;
   logic [3:0] check_address;
+  logic [15:0] expected;
   logic       read_error;
   logic       failed;
 
@@ -99,19 +100,28 @@ module sram_bist (
     at_end = descending ? (address == range_first) : (address == range_last);
   end
 
+  // remember start for its edge
+  // Reset by reset_n itself to 1, so that start counts as high while reset is
+  // asserted and a start held through reset begins no run. The sequencer reads it
+  // only after the synchronised release two edges later, so its own release needs
+  // no synchroniser.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      start_previous <= 1'b1;
+    else
+      start_previous <= start;
+  end
+
   // sequence the elements
   always_ff @(posedge clock or negedge reset_internal_n) begin
     if (!reset_internal_n) begin
       running <= 1'b0;
-      start_previous <= 1'b0;
       element <= ELEMENT_W0;
       write_phase <= 1'b0;
       address <= 4'd0;
       range_first <= 4'd0;
       range_last <= 4'd0;
     end else begin
-      start_previous <= start;
-
       if (!running) begin
         if (start && !start_previous) begin
           running <= 1'b1;
@@ -155,20 +165,25 @@ module sram_bist (
   end
 
   // compare read data
+  // The match is tested in an if with an else, so that a Q bit that is X or Z in
+  // simulation takes the else branch and counts as a failure instead of making
+  // pass unknown.
   always_comb begin
     case (check_element)
-      ELEMENT_UP_R0_W1:   read_error = macro_q != ZEROS;
-      ELEMENT_UP_R1_W0:   read_error = macro_q != ONES;
-      ELEMENT_DOWN_R0_W1: read_error = macro_q != ZEROS;
-      ELEMENT_DOWN_R1_W0: read_error = macro_q != ONES;
-      ELEMENT_R0:         read_error = macro_q != ZEROS;
-      default:            read_error = 1'b0;
+      ELEMENT_UP_R0_W1:   expected = ZEROS;
+      ELEMENT_UP_R1_W0:   expected = ONES;
+      ELEMENT_DOWN_R0_W1: expected = ZEROS;
+      ELEMENT_DOWN_R1_W0: expected = ONES;
+      ELEMENT_R0:         expected = ZEROS;
+      default:            expected = ZEROS;
     endcase
+    if (macro_q == expected)
+      read_error = 1'b0;
+    else
+      read_error = 1'b1;
   end
 
   // report
-  // failed is set by an OR rather than inside the branch, so that unknown read
-  // data in simulation reaches pass as X instead of passing silently.
   always_ff @(posedge clock or negedge reset_internal_n) begin
     if (!reset_internal_n) begin
       failed <= 1'b0;

@@ -5,7 +5,25 @@
 xheader PD CLK ACT CLKPN PDC VDD VDDP VSS sram_header
 
 * input latches, clock pulse and access control
-xctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WLON PREON PDC AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WEL WLEN PRE_N WE ACT CLKPN VDDP VSS sram_ctrl
+xctrl CLK CEN WEN A0 A1 A2 A3 WLON PREON PDC AL0 AL1 AL2 AL3 CLKW WEL WLEN PRE_N WE ACT CLKPN VDDP VSS sram_ctrl
+
+* write-data latches at the column feet, open while CLK is low before a write
+xdata0 DL0 D0 CLKW_c0 VDDP VDDP VSS sg13g2_dllrq_1
+xdata1 DL1 D1 CLKW_c1 VDDP VDDP VSS sg13g2_dllrq_1
+xdata2 DL2 D2 CLKW_c2 VDDP VDDP VSS sg13g2_dllrq_1
+xdata3 DL3 D3 CLKW_c3 VDDP VDDP VSS sg13g2_dllrq_1
+xdata4 DL4 D4 CLKW_c4 VDDP VDDP VSS sg13g2_dllrq_1
+xdata5 DL5 D5 CLKW_c5 VDDP VDDP VSS sg13g2_dllrq_1
+xdata6 DL6 D6 CLKW_c6 VDDP VDDP VSS sg13g2_dllrq_1
+xdata7 DL7 D7 CLKW_c7 VDDP VDDP VSS sg13g2_dllrq_1
+xdata8 DL8 D8 CLKW_c8 VDDP VDDP VSS sg13g2_dllrq_1
+xdata9 DL9 D9 CLKW_c9 VDDP VDDP VSS sg13g2_dllrq_1
+xdata10 DL10 D10 CLKW_c10 VDDP VDDP VSS sg13g2_dllrq_1
+xdata11 DL11 D11 CLKW_c11 VDDP VDDP VSS sg13g2_dllrq_1
+xdata12 DL12 D12 CLKW_c12 VDDP VDDP VSS sg13g2_dllrq_1
+xdata13 DL13 D13 CLKW_c13 VDDP VDDP VSS sg13g2_dllrq_1
+xdata14 DL14 D14 CLKW_c14 VDDP VDDP VSS sg13g2_dllrq_1
+xdata15 DL15 D15 CLKW_c15 VDDP VDDP VSS sg13g2_dllrq_1
 
 * decoder and word-line drivers
 xdecoder AL0 AL1 AL2 AL3 WLEN WLON PDC WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS sram_decoder
@@ -31,7 +49,7 @@ xdummy_c13 VSS VDDP DWL_c13 VDD VSS sram_bitcell
 xdummy_c14 VSS VDDP DWL_c14 VDD VSS sram_bitcell
 xdummy_c15 VSS VDDP DWL_c15 VDD VSS sram_bitcell
 
-* word-line wire estimate and far loads
+* word-line wire and far loads
 rw_WL0_c0 WL0 WL0_c0 1.5
 rw_WL0_c1 WL0_c0 WL0_c1 1.5
 rw_WL0_c2 WL0_c1 WL0_c2 1.5
@@ -289,41 +307,41 @@ rw_WL15_c13 WL15_c12 WL15_c13 1.5
 rw_WL15_c14 WL15_c13 WL15_c14 1.5
 rw_WL15_c15 WL15_c14 WL15_c15 1.5
 
-* dummy-row wire estimate
+* dummy-row wire, a real row's
 rw_DWL_c0 DWL DWL_c0 1.5
-cw_DWL_c0 DWL_c0 VSS 0.5f
+cw_DWL_c0 DWL_c0 VSS 1.647f
 rw_DWL_c1 DWL_c0 DWL_c1 1.5
-cw_DWL_c1 DWL_c1 VSS 0.5f
+cw_DWL_c1 DWL_c1 VSS 1.647f
 rw_DWL_c2 DWL_c1 DWL_c2 1.5
-cw_DWL_c2 DWL_c2 VSS 0.5f
+cw_DWL_c2 DWL_c2 VSS 1.647f
 rw_DWL_c3 DWL_c2 DWL_c3 1.5
-cw_DWL_c3 DWL_c3 VSS 0.5f
+cw_DWL_c3 DWL_c3 VSS 1.647f
 rw_DWL_c4 DWL_c3 DWL_c4 1.5
-cw_DWL_c4 DWL_c4 VSS 0.5f
+cw_DWL_c4 DWL_c4 VSS 1.647f
 rw_DWL_c5 DWL_c4 DWL_c5 1.5
-cw_DWL_c5 DWL_c5 VSS 0.5f
+cw_DWL_c5 DWL_c5 VSS 1.647f
 rw_DWL_c6 DWL_c5 DWL_c6 1.5
-cw_DWL_c6 DWL_c6 VSS 0.5f
+cw_DWL_c6 DWL_c6 VSS 1.647f
 rw_DWL_c7 DWL_c6 DWL_c7 1.5
-cw_DWL_c7 DWL_c7 VSS 0.5f
+cw_DWL_c7 DWL_c7 VSS 1.647f
 rw_DWL_c8 DWL_c7 DWL_c8 1.5
-cw_DWL_c8 DWL_c8 VSS 0.5f
+cw_DWL_c8 DWL_c8 VSS 1.647f
 rw_DWL_c9 DWL_c8 DWL_c9 1.5
-cw_DWL_c9 DWL_c9 VSS 0.5f
+cw_DWL_c9 DWL_c9 VSS 1.647f
 rw_DWL_c10 DWL_c9 DWL_c10 1.5
-cw_DWL_c10 DWL_c10 VSS 0.5f
+cw_DWL_c10 DWL_c10 VSS 1.647f
 rw_DWL_c11 DWL_c10 DWL_c11 1.5
-cw_DWL_c11 DWL_c11 VSS 0.5f
+cw_DWL_c11 DWL_c11 VSS 1.647f
 rw_DWL_c12 DWL_c11 DWL_c12 1.5
-cw_DWL_c12 DWL_c12 VSS 0.5f
+cw_DWL_c12 DWL_c12 VSS 1.647f
 rw_DWL_c13 DWL_c12 DWL_c13 1.5
-cw_DWL_c13 DWL_c13 VSS 0.5f
+cw_DWL_c13 DWL_c13 VSS 1.647f
 rw_DWL_c14 DWL_c13 DWL_c14 1.5
-cw_DWL_c14 DWL_c14 VSS 0.5f
+cw_DWL_c14 DWL_c14 VSS 1.647f
 rw_DWL_c15 DWL_c14 DWL_c15 1.5
-cw_DWL_c15 DWL_c15 VSS 0.5f
+cw_DWL_c15 DWL_c15 VSS 1.647f
 
-* control-line wire estimates and far loads
+* control-line wire and far loads
 rw_PRE_N_c0 PRE_N PRE_N_c0 1.5
 rw_PRE_N_c1 PRE_N_c0 PRE_N_c1 1.5
 rw_PRE_N_c2 PRE_N_c1 PRE_N_c2 1.5
@@ -388,6 +406,38 @@ rw_LE_c12 LE_c11 LE_c12 1.5
 rw_LE_c13 LE_c12 LE_c13 1.5
 rw_LE_c14 LE_c13 LE_c14 1.5
 rw_LE_c15 LE_c14 LE_c15 1.5
+rw_CLKW_c0 CLKW CLKW_c0 1.5
+cw_CLKW_c0 CLKW_c0 VSS 0.949f
+rw_CLKW_c1 CLKW_c0 CLKW_c1 1.5
+cw_CLKW_c1 CLKW_c1 VSS 0.949f
+rw_CLKW_c2 CLKW_c1 CLKW_c2 1.5
+cw_CLKW_c2 CLKW_c2 VSS 0.949f
+rw_CLKW_c3 CLKW_c2 CLKW_c3 1.5
+cw_CLKW_c3 CLKW_c3 VSS 0.949f
+rw_CLKW_c4 CLKW_c3 CLKW_c4 1.5
+cw_CLKW_c4 CLKW_c4 VSS 0.949f
+rw_CLKW_c5 CLKW_c4 CLKW_c5 1.5
+cw_CLKW_c5 CLKW_c5 VSS 0.949f
+rw_CLKW_c6 CLKW_c5 CLKW_c6 1.5
+cw_CLKW_c6 CLKW_c6 VSS 0.949f
+rw_CLKW_c7 CLKW_c6 CLKW_c7 1.5
+cw_CLKW_c7 CLKW_c7 VSS 0.949f
+rw_CLKW_c8 CLKW_c7 CLKW_c8 1.5
+cw_CLKW_c8 CLKW_c8 VSS 0.949f
+rw_CLKW_c9 CLKW_c8 CLKW_c9 1.5
+cw_CLKW_c9 CLKW_c9 VSS 0.949f
+rw_CLKW_c10 CLKW_c9 CLKW_c10 1.5
+cw_CLKW_c10 CLKW_c10 VSS 0.949f
+rw_CLKW_c11 CLKW_c10 CLKW_c11 1.5
+cw_CLKW_c11 CLKW_c11 VSS 0.949f
+rw_CLKW_c12 CLKW_c11 CLKW_c12 1.5
+cw_CLKW_c12 CLKW_c12 VSS 0.949f
+rw_CLKW_c13 CLKW_c12 CLKW_c13 1.5
+cw_CLKW_c13 CLKW_c13 VSS 0.949f
+rw_CLKW_c14 CLKW_c13 CLKW_c14 1.5
+cw_CLKW_c14 CLKW_c14 VSS 0.949f
+rw_CLKW_c15 CLKW_c14 CLKW_c15 1.5
+cw_CLKW_c15 CLKW_c15 VSS 0.949f
 
 * columns
 xcolumn0 WL0_c0 WL1_c0 WL2_c0 WL3_c0 WL4_c0 WL5_c0 WL6_c0 WL7_c0 WL8_c0 WL9_c0 WL10_c0 WL11_c0 WL12_c0 WL13_c0 WL14_c0 WL15_c0 PRE_N_c0 WE_c0 DL0 SAE_c0 LE_c0 Q0 VDD VDDP VSS sram_column

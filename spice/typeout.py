@@ -7,15 +7,19 @@
 import os
 import sys
 
+from column_loads import read as read_loads
+
 ROWS = 16
 COLUMNS = 16
 ADDRESS_BITS = 4
 
-# wire estimate per column pitch (3.0 um of Metal3)
+# wire per column pitch, from the drawn column's extraction (spice/column_loads.csv)
 # A drawn column carries its own piece of every line in its extraction, so the
-# capacitance goes only where a column is absent.
+# capacitance goes only where a column is absent, and on the dummy row, which is
+# not drawn yet and gets a real row's wire.
 SEGMENT_OHMS = 1.5
-SEGMENT_FARADS = "0.5f"
+LOADS_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "column_loads.csv")
+WIRE_FARADS = read_loads(LOADS_FILE)
 
 # gate loads that one column puts on each horizontal line, from the block sizes, as
 # device, drain, source and bulk
@@ -27,10 +31,19 @@ COLUMN_LOADS = {
     "PRE_N": [["sg13_lv_pmos w=1.50u l=0.13u", "VDDP", "VDDP", "VDDP"]],
     "WE": [["sg13_lv_nmos w=3.30u l=0.13u", "VSS", "VSS", "VSS"],
            ["sg13_lv_pmos w=0.60u l=0.13u", "VDDP", "VDDP", "VDDP"]],
-    "SAE": [["sg13_lv_nmos w=5.45u l=0.13u", "VSS", "VSS", "VSS"],
-            ["sg13_lv_pmos w=1.20u l=0.13u", "VDD", "VDD", "VDD"]],
+    "SAE": [["sg13_lv_nmos w=0.15u l=2.00u", "VSS", "VSS", "VSS"],
+            ["sg13_lv_nmos w=1.20u l=0.13u", "VSS", "VSS", "VSS"],
+            ["sg13_lv_nmos w=0.15u l=0.24u", "VSS", "VSS", "VSS"],
+            ["sg13_lv_pmos w=0.45u l=0.13u", "VDD", "VDD", "VDD"],
+            ["sg13_lv_pmos w=0.30u l=0.13u", "VDD", "VDD", "VDD"]],
     "LE": [["sg13_lv_nmos w=1.20u l=0.13u", "VSS", "VSS", "VSS"]],
+    "CLKW": [["sg13_lv_nmos w=0.74u l=0.13u", "VSS", "VSS", "VSS"],
+             ["sg13_lv_pmos w=0.84u l=0.13u", "VDDP", "VDDP", "VDDP"]],
 }
+
+# The data latches sit at the column feet and are not drawn yet, so their gate
+# line CLKW takes the extracted LE figure, a full-width Metal3 line with one tap.
+UNDRAWN_LINES = {"CLKW": "LE"}
 
 
 def names(prefix, count):
@@ -43,18 +56,28 @@ def ports(real_columns):
     return ["CLK", "CEN", "WEN"] + names("A", ADDRESS_BITS) + data + outputs + ["PD", "VDD", "VSS"]
 
 
-def wire(lines, net, real_columns, loaded=True, loads=None, drawn=True):
+def farads(value):
+    return f"{value * 1e15:.3f}f"
+
+
+def wire(lines, net, real_columns, wire_farads, loads=(), drawn=True):
     # run one horizontal line across the columns as an RC ladder
+    absent = [column for column in range(COLUMNS) if column not in real_columns]
     previous = net
     for column in range(COLUMNS):
         node = f"{net}_c{column}"
         lines.append(f"rw_{net}_c{column} {previous} {node} {SEGMENT_OHMS}")
         if not (drawn and column in real_columns):
-            lines.append(f"cw_{net}_c{column} {node} VSS {SEGMENT_FARADS}")
-        if loaded and column not in real_columns:
-            for index, (device, drain, source, bulk) in enumerate(loads):
-                lines.append(f"xload_{net}_c{column}_{index} {drain} {node} {source} {bulk} {device}")
+            lines.append(f"cw_{net}_c{column} {node} VSS {farads(wire_farads)}")
         previous = node
+
+    # The absent columns' gates are lumped into one kit device with m at the middle
+    # of their run, because the ladder's 1.5 ohm segments delay nothing. Copies
+    # made with m share one mismatch draw, which only a load may do.
+    if loads and absent:
+        middle = f"{net}_c{absent[len(absent) // 2]}"
+        for index, (device, drain, source, bulk) in enumerate(loads):
+            lines.append(f"xload_{net}_{index} {drain} {middle} {source} {bulk} {device} m={len(absent)}")
 
 
 def typeout(name, real_columns):
@@ -65,9 +88,13 @@ def typeout(name, real_columns):
     lines += ["* header and power-down sequencing",
               "xheader PD CLK ACT CLKPN PDC VDD VDDP VSS sram_header", ""]
     lines += ["* input latches, clock pulse and access control",
-              "xctrl CLK CEN WEN " + " ".join(names("A", ADDRESS_BITS) + names("D", COLUMNS))
-              + " WLON PREON PDC " + " ".join(names("AL", ADDRESS_BITS) + names("DL", COLUMNS))
-              + " WEL WLEN PRE_N WE ACT CLKPN VDDP VSS sram_ctrl", ""]
+              "xctrl CLK CEN WEN " + " ".join(names("A", ADDRESS_BITS))
+              + " WLON PREON PDC " + " ".join(names("AL", ADDRESS_BITS))
+              + " CLKW WEL WLEN PRE_N WE ACT CLKPN VDDP VSS sram_ctrl", ""]
+    lines.append("* write-data latches at the column feet, open while CLK is low before a write")
+    for column in real_columns:
+        lines.append(f"xdata{column} DL{column} D{column} CLKW_c{column} VDDP VDDP VSS sg13g2_dllrq_1")
+    lines.append("")
     lines += ["* decoder and word-line drivers",
               "xdecoder " + " ".join(names("AL", ADDRESS_BITS)) + " WLEN WLON PDC "
               + " ".join(word_lines) + " VDDP VSS sram_decoder", ""]
@@ -79,16 +106,19 @@ def typeout(name, real_columns):
         lines.append(f"xdummy_c{column} VSS VDDP DWL_c{column} VDD VSS sram_bitcell")
     lines.append("")
 
-    lines.append("* word-line wire estimate and far loads")
+    lines.append("* word-line wire and far loads")
     for row in word_lines:
-        wire(lines, row, real_columns, loads=WORD_LINE_LOADS)
+        wire(lines, row, real_columns, WIRE_FARADS["WL"], loads=WORD_LINE_LOADS)
     lines.append("")
-    lines.append("* dummy-row wire estimate")
-    wire(lines, "DWL", real_columns, loaded=False, drawn=False)
+    lines.append("* dummy-row wire, a real row's")
+    wire(lines, "DWL", real_columns, WIRE_FARADS["WL"], drawn=False)
     lines.append("")
-    lines.append("* control-line wire estimates and far loads")
+    lines.append("* control-line wire and far loads")
     for net, loads in COLUMN_LOADS.items():
-        wire(lines, net, real_columns, loads=loads)
+        if net in UNDRAWN_LINES:
+            wire(lines, net, real_columns, WIRE_FARADS[UNDRAWN_LINES[net]], loads=loads, drawn=False)
+        else:
+            wire(lines, net, real_columns, WIRE_FARADS[net], loads=loads)
     lines.append("")
 
     lines.append("* columns")

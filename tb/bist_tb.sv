@@ -5,6 +5,7 @@
 module bist_tb;
 
   localparam int CASE_CYCLES = 400;
+  localparam int HELD_CYCLES = 8;
   localparam int SIMULATION_CYCLES = 40000;
 
   logic        clock = 1'b0;
@@ -55,7 +56,8 @@ module bist_tb;
   // fault placed in the model's array
   typedef enum {NONE, STUCK0, STUCK1, RISE_BLOCKED, FALL_BLOCKED,
                 COUPLE_RISE_FORCE0, COUPLE_RISE_FORCE1, COUPLE_RISE_FLIP,
-                COUPLE_FALL_FORCE0, COUPLE_FALL_FORCE1, COUPLE_FALL_FLIP, UNKNOWN} fault_kind;
+                COUPLE_FALL_FORCE0, COUPLE_FALL_FORCE1, COUPLE_FALL_FLIP, UNKNOWN_CELL,
+                NOT_A_FAULT} fault_kind;
   fault_kind fault = NONE;
   int cell_word, cell_bit, other_word, other_bit;
   bit other_used;
@@ -73,7 +75,8 @@ module bist_tb;
     if (name == "couple_fall_force0") return COUPLE_FALL_FORCE0;
     if (name == "couple_fall_force1") return COUPLE_FALL_FORCE1;
     if (name == "couple_fall_flip") return COUPLE_FALL_FLIP;
-    return UNKNOWN;
+    if (name == "unknown") return UNKNOWN_CELL;
+    return NOT_A_FAULT;
   endfunction
 
   function automatic bit rose(input int word, input int bit_index);
@@ -96,6 +99,11 @@ module bist_tb;
         dut.mem[cell_word][cell_bit] = (fault == STUCK1);
         if (other_used)
           dut.mem[other_word][other_bit] = (fault == STUCK1);
+      end
+      UNKNOWN_CELL: begin
+        dut.mem[cell_word][cell_bit] = 1'bx;
+        if (other_used)
+          dut.mem[other_word][other_bit] = 1'bx;
       end
       RISE_BLOCKED:
         if (rose(cell_word, cell_bit))
@@ -161,13 +169,32 @@ module bist_tb;
   task automatic run_case(input string kind, input string name, input int first, input int last,
                           input string system, input fault_kind case_fault, input string fault_name,
                           input bit expect_pass, input int expect_address);
-    int cycles;
-    bit finished, correct, missed, mux_ok, array_ok;
+    int cycles, word;
+    bit finished, correct, missed, mux_ok, array_ok, held_ok;
+    logic [15:0] stored;
     string result, expected;
 
     cases++;
     fault = NONE;
     remember_array();
+
+    // hold start high through a reset, which must begin no run
+    held_ok = 1;
+    if (kind == "held") begin
+      @(negedge clock);
+      start <= 1'b1;
+      reset_n <= 1'b0;
+      repeat (2) @(negedge clock);
+      reset_n <= 1'b1;
+      repeat (HELD_CYCLES) begin
+        @(posedge clock);
+        #0.1;
+        if (busy !== 1'b0 || done !== 1'b0)
+          held_ok = 0;
+      end
+      @(negedge clock);
+      start <= 1'b0;
+    end
 
     // set the range and the system traffic
     @(negedge clock);
@@ -203,10 +230,18 @@ module bist_tb;
     end
 
     // no word in the range may hold X from a timing check in the model
+    // The cells that an unknown fault holds at X are left out.
     array_ok = 1;
-    for (int offset = 0; offset <= ((last - first) & 15); offset++)
-      if ($isunknown(dut.mem[(first + offset) & 15]))
+    for (int offset = 0; offset <= ((last - first) & 15); offset++) begin
+      word = (first + offset) & 15;
+      stored = dut.mem[word];
+      if (case_fault == UNKNOWN_CELL && word == cell_word)
+        stored[cell_bit] = 1'b0;
+      if (case_fault == UNKNOWN_CELL && other_used && word == other_word)
+        stored[other_bit] = 1'b0;
+      if ($isunknown(stored))
         array_ok = 0;
+    end
 
     // judge the result
     if (expect_pass)
@@ -221,7 +256,7 @@ module bist_tb;
       result = "pass";
     else
       result = $sformatf("fail at %0d", failing_address);
-    correct = finished && mux_ok && array_ok && result == expected;
+    correct = finished && mux_ok && array_ok && held_ok && result == expected;
     missed = kind == "miss" && finished && mux_ok && array_ok && result == "pass";
 
     if (correct && kind == "miss")
@@ -240,6 +275,8 @@ module bist_tb;
         result = {result, ", system inputs do not reach the macro afterwards"};
       if (!array_ok)
         result = {result, ", the model marked the array unknown"};
+      if (!held_ok)
+        result = {result, ", start held through reset began a run"};
       $display("bist: case %0d %s (%0d-%0d, %s, %s): %s, expected %s, FAILURE",
                cases, name, first, last, system, fault_name, result, expected);
     end
@@ -295,7 +332,7 @@ module bist_tb;
       // check every field
       if (fields != 10)
         cannot_run($sformatf("%s line %0d: %0d fields, expected 10", path, line_number, fields));
-      if (kind != "case" && kind != "miss")
+      if (kind != "case" && kind != "miss" && kind != "held")
         cannot_run($sformatf("%s line %0d: kind %s", path, line_number, kind));
       parse_number(first_text, first, first_ok);
       parse_number(last_text, last, last_ok);
@@ -305,7 +342,7 @@ module bist_tb;
       if (system != "idle" && system != "busy")
         cannot_run($sformatf("%s line %0d: system %s", path, line_number, system));
       kind_of_fault = fault_named(fault_text);
-      if (kind_of_fault == UNKNOWN)
+      if (kind_of_fault == NOT_A_FAULT)
         cannot_run($sformatf("%s line %0d: fault %s", path, line_number, fault_text));
       other_used = 0;
       if (kind_of_fault == NONE) begin

@@ -17,17 +17,17 @@ T {XPRE2 matched to XPRE1} 680 -360 0 0 0.15 0.15 {}
 T {XMIN1 0.78 um2 for offset} -20 -60 0 0 0.15 0.15 {}
 T {XMIN2 matched to XMIN1} 400 -60 0 0 0.15 0.15 {}
 T {XMT 2 um long, about 10 uA} 100 80 0 0 0.15 0.15 {}
-T {XMBST1 1.2 um, boost of 65 ps (ff_hot) to 130 ps (ss_cold)} 480 30 0 0 0.15 0.15 {}
+T {XMBST1 1.2 um, boost of 95 ps (ff_hot) to 210 ps (ss_cold) from the loaded SAE line} 480 30 0 0 0.15 0.15 {}
 T {XMBST2 matched to XMBST1} 480 130 0 0 0.15 0.15 {}
 T {XMC1P resets the latch soon after SAE falls} -200 400 0 0 0.15 0.15 {}
-T {XMC1N 0.2 um long, sets the boost length} -200 600 0 0 0.15 0.15 {}
+T {XMC1N 0.24 um long, sets the boost length} -200 600 0 0 0.15 0.15 {}
 T {XMC2P 0.3 um, a slow enable that lets the first stage develop} 240 430 0 0 0.15 0.15 {}
 T {XMC2N resets the latch} 240 570 0 0 0.15 0.15 {}
 T {XRA minimum} 900 -360 0 0 0.15 0.15 {}
 T {XPCA 0.3 um} 1080 -360 0 0 0.15 0.15 {}
 T {XPCB matched to XPCA} 1340 -360 0 0 0.15 0.15 {}
 T {XRB matched to XRA} 1480 -250 0 0 0.15 0.15 {}
-T {XNCA 1 um by 0.16 um for offset} 1060 -140 0 0 0.15 0.15 {}
+T {XNCA 2 um by 0.16 um for offset} 1060 -140 0 0 0.15 0.15 {}
 T {XNCB matched to XNCA} 1400 -140 0 0 0.15 0.15 {}
 T {XRFA minimum} 880 30 0 0 0.15 0.15 {}
 T {XRFB matched to XRFA} 1560 30 0 0 0.15 0.15 {}
@@ -181,15 +181,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 720 -300 0 1 {name=PRE2 l=0.13u w=0.15u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 40 0 0 {name=MT l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 40 0 0 {name=MBST1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 140 0 0 {name=MBST2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MC1N l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MC1N l=0.24u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MC1P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MC2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 440 0 0 {name=MC2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 120 0 0 {name=LT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=LA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 1 {name=LB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -100 0 1 {name=NCA l=0.16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -100 0 0 {name=NCB l=0.16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -100 0 1 {name=NCA l=0.16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -100 0 0 {name=NCB l=0.16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -300 0 1 {name=PCA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -300 0 0 {name=PCB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=RA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -30,18 +30,16 @@ ral3 high_s al3 100
 rwe low_s we 100
 .include data_low.inc
 
-* edges through 100 ohm, placed and shaped as the control and timing blocks gave them
-.include edges.inc
-vwlen wlen_s 0 pwl(0 0 {wlen_start} 0 {wlen_start + wlen_ramp} {vdd})
+* WLEN, WLON, PRE_N, SAEN and LEI as the slice gave them, through 100 ohm
+* They are behavioural sources, because the corners of PWL sources set breakpoints
+* that cut the time steps of the whole deck. With them the deck stepped about five
+* times as finely as the whole macro, whose steps are held at 50 ps, and read
+* 18 ps faster than the macro from the macro's own edges at ff_hot.
+.include replay.inc
 rwlen wlen_s wlen 100
-vwlon wlon_s 0 pwl(0 {vdd} {wlon_start} {vdd} {wlon_start + wlon_ramp} 0)
 rwlon wlon_s wlon 100
-vpre pre_s 0 pwl(0 0 {pre_n_start} 0 {pre_n_start + pre_n_ramp} {vdd})
 rpre pre_s pre_n 100
-vsaen saen_s 0 pwl(0 {vdd} {saen_start} {vdd} {saen_start + saen_ramp} 0)
 rsaen saen_s saen 100
-vlei lei_s 0 pwl(0 0 {lei_open_start} 0 {lei_open_start + lei_open_ramp} {vdd}
-+ {lei_close_start} {vdd} {lei_close_start + lei_close_ramp} 0)
 rlei lei_s lei 100
 
 * array preset of the macro benches, Q at 3CA5 so that reading word 9 moves every bit
@@ -49,8 +47,7 @@ rlei lei_s lei 100
 .include array_ic.inc
 .include q_ic.inc
 
-* run until LE has closed
-.csparam stop={lei_close_start + 0.8n}
+* replay.inc sets stop 0.8 ns after LE has closed
 
 .control
 set num_threads=1

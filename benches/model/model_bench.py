@@ -8,8 +8,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from timing_set import STAGES, TimingError, access, error_pct, stages, write  # noqa: E402
-from waveforms import MeasureError, crossing, edge, latest, level_at, read_table  # noqa: E402
+from timing_set import STAGES, TimingError, access, error_pct, over_pct, stages, write  # noqa: E402
+from waveforms import MeasureError, crossing, latest, level_at, read_table, replay  # noqa: E402
 
 ROOT = os.getcwd()
 HERE = os.path.relpath(os.path.dirname(os.path.abspath(__file__)), ROOT)
@@ -56,20 +56,14 @@ def write_includes(folder):
     array_nets = r"(WL\d+|SAE|LE|PRE_N|WE)_c\d+"
     columns = [line for line in macro
                if re.match(r"xcolumn\d+ ", line) or re.match(rf"[rc]w_{array_nets} ", line)]
-    dummy = [line for line in macro if re.match(r"(xdummy_c\d+|[rc]w_DWL_c\d+) ", line)]
-    if len(columns) != 16 * 21 or len(dummy) != 48:
-        raise BenchError("spice/sram16x16.spice: columns or dummy row not as expected")
+    if len(columns) != 16 * 21:
+        raise BenchError("spice/sram16x16.spice: columns not as expected")
+    if not any(re.match(r"xcolumn15 ", line) for line in read_lines("spice/sram_slice.spice")):
+        raise BenchError("spice/sram_slice.spice: no extracted column 15")
 
-    # SAE and LE stand-ins of the one-column slice, repeated for every column
-    slice_loads = [line for line in read_lines("spice/sram_slice.spice") if re.match(r"(xload|cw)_(SAE|LE)_c0[_ ]", line)]
-    if len(slice_loads) != 5:
-        raise BenchError("spice/sram_slice.spice: SAE and LE loads not as expected")
-    enable_loads = [line for line in macro if re.match(r"rw_(SAE|LE)_c\d+ ", line)]
-    for column in range(16):
-        enable_loads += [re.sub(r"_c0(?=[_ ])", f"_c{column}", line) for line in slice_loads]
-
-    loads = [line for line in read_lines("benches/macro_dut.inc") if re.match(r"(xcapture|cwire_q)\d+ ", line)]
-    if len(loads) != 32:
+    loads = [line for line in read_lines("benches/macro_dut.inc")
+             if re.match(r"(xcapture\d+_[np]|cwire_q\d+) ", line)]
+    if len(loads) != 48:
         raise BenchError("benches/macro_dut.inc: Q loads not as expected")
 
     # array and Q presets of the macro benches, checked against the word read
@@ -83,14 +77,16 @@ def write_includes(folder):
         if (q_ic.get(f"xcolumn{bit}.xlatch_store") != "0") == one:
             raise BenchError(f"Q preset: bit {bit} is not the complement of word {ADDRESS}")
 
+    # the slice keeps column 15 and the dummy row of the macro
+    slice_ic = {f"xslice.{node}": value for node, value in {**dummy_ic, **array, **q_ic}.items()
+                if node.startswith(("xdummy", "xcolumn15."))}
+
     files = {
         "columns.inc": columns,
-        "dummy_row.inc": dummy,
-        "enable_loads.inc": enable_loads,
         "q_loads.inc": loads,
         "array_ic.inc": ic_lines(array),
-        "dummy_ic.inc": ic_lines(dummy_ic),
         "q_ic.inc": ic_lines(q_ic),
+        "slice_ic.inc": ic_lines(slice_ic),
         "data_low.inc": [f"rdl{bit} low_s dl{bit} 100" for bit in range(16)],
     }
     for name, lines in files.items():
@@ -161,60 +157,45 @@ def ns(seconds):
 
 
 # Block measurements
-# Inside the read path each block is driven with the edges that the block before
-# it gave, so every source is placed and shaped as its 50% time and its ramp.
-WLEN_START = 0.5e-9
+# The array deck repeats the slice's edges from shortly before the clock edge, so
+# that its drivers see the shapes and the times of the periphery's own edges.
+REPLAYED = {"wlen": ("bwlen", "wlen_s"), "wlon": ("bwlon", "wlon_s"), "pre_n": ("bpre", "pre_s"),
+            "xtiming.saen": ("bsaen", "saen_s"), "xtiming.lei": ("blei", "lei_s")}
+REPLAY_LEAD = 0.2e-9
+ARRAY_TAIL = 0.8e-9
 
 
-def write_edges(folder, wlen_ramp, edges):
-    """Source times: each edge is (delay of its 50% point after WLEN's, ramp)."""
-    lines = [f".param wlen_start={WLEN_START:.6e}", f".param wlen_ramp={wlen_ramp:.6e}"]
-    wlen_middle = WLEN_START + wlen_ramp / 2
-    for name, (delay, ramp) in edges.items():
-        start = wlen_middle + delay - ramp / 2
-        if start <= 0:
-            raise MeasureError(f"{name} would start before the simulation")
-        lines += [f".param {name}_start={start:.6e}", f".param {name}_ramp={ramp:.6e}"]
-    with open(os.path.join(folder, "edges.inc"), "w") as handle:
+def periphery_block(env, swing):
+    (path,) = simulate(env, "periphery.sp", ["periphery.txt"])
+    nodes = ["wlen", "wlon", "pre_n", "xtiming.saen", "xtiming.lei", "wl9_c15", "sae_c15"]
+    table = read_table(path, ["v(clk)"] + [f"v(xslice.{node})" for node in nodes])
+    time = table["time"]
+    wave = {node: table[f"v(xslice.{node})"] for node in nodes}
+    half = swing / 2
+
+    clock = crossing(time, table["v(clk)"], half, "rise")
+    wlen = crossing(time, wave["wlen"], half, "rise", after=clock)
+    far_end = crossing(time, wave["wl9_c15"], half, "rise", after=wlen)
+    wlon = crossing(time, wave["wlon"], half, "fall", after=wlen)
+    if wlon < far_end:
+        raise MeasureError("slice: WLON fell before word line 9 reached its far end")
+    saen = crossing(time, wave["xtiming.saen"], half, "fall", after=far_end)
+    sae = crossing(time, wave["sae_c15"], half, "rise", after=saen)
+    le_open = crossing(time, wave["xtiming.lei"], half, "rise", after=far_end)
+    le_close = crossing(time, wave["xtiming.lei"], half, "fall", after=le_open)
+
+    # sources for the array deck
+    start = clock - REPLAY_LEAD
+    lines = [replay(REPLAYED[node][0], REPLAYED[node][1], time, wave[node], start) for node in REPLAYED]
+    lines.append(f".csparam stop={le_close - start + ARRAY_TAIL:.6e}")
+    with open(os.path.join(env["SIGNOFF_DIR"], "replay.inc"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-
-def control_block(env, swing):
-    (path,) = simulate(env, "ctrl.sp", ["ctrl.txt"])
-    table = read_table(path, ["v(clk)", "v(wlen)", "v(pre_n)"])
-    time = table["time"]
-    clock = crossing(time, table["v(clk)"], swing / 2, "rise")
-    wlen, wlen_ramp = edge(time, table["v(wlen)"], swing, "rise", after=clock)
-    precharge_off, precharge_ramp = edge(time, table["v(pre_n)"], swing, "rise", after=clock)
-    return {"clk_to_wlen": ns(wlen - clock), "wlen_ramp": wlen_ramp,
-            "edges": {"pre_n": (precharge_off - wlen, precharge_ramp)}}
+    return {"clk_to_wlen": ns(wlen - clock), "wlen_to_wordline": ns(far_end - wlen),
+            "wordline_pulse": ns(sae - far_end)}
 
 
-def timing_block(env, swing, wlen_ramp):
-    write_edges(env["SIGNOFF_DIR"], wlen_ramp, {})
-    (path,) = simulate(env, "se_timing.sp", ["se_timing.txt"])
-    names = ["v(wlen)", "v(dwl_c15)", "v(wlon)", "v(xtiming.saen)", "v(xtiming.lei)"]
-    table = read_table(path, names)
-    time = table["time"]
-    wlen = crossing(time, table["v(wlen)"], swing / 2, "rise")
-    dummy = crossing(time, table["v(dwl_c15)"], swing / 2, "rise", after=wlen)
-    wlon, wlon_ramp = edge(time, table["v(wlon)"], swing, "fall", after=wlen)
-    saen, saen_ramp = edge(time, table["v(xtiming.saen)"], swing, "fall", after=dummy)
-    le_open, open_ramp = edge(time, table["v(xtiming.lei)"], swing, "rise", after=dummy)
-    le_close, close_ramp = edge(time, table["v(xtiming.lei)"], swing, "fall", after=le_open)
-    return {
-        "wlen_to_saen": ns(saen - wlen),
-        "edges": {
-            "wlon": (wlon - wlen, wlon_ramp),
-            "saen": (saen - wlen, saen_ramp),
-            "lei_open": (le_open - wlen, open_ramp),
-            "lei_close": (le_close - wlen, close_ramp),
-        },
-    }
-
-
-def array_block(env, swing, wlen_ramp, edges):
-    write_edges(env["SIGNOFF_DIR"], wlen_ramp, edges)
+def array_block(env, swing):
     outputs = ["drivers.txt"] + [f"column{bit}.txt" for bit in range(16)]
     paths = simulate(env, "array.sp", outputs)
     half = swing / 2
@@ -248,8 +229,7 @@ def array_block(env, swing, wlen_ramp, edges):
 
     last_so = latest(decided)[1]
     last_q = latest(q_moved)[1]
-    return {"wlen_to_wordline": ns(far_end - wlen), "saen_to_sae": ns(sae - saen),
-            "sae_to_so": ns(last_so - sae), "so_to_q": ns(last_q - last_so)}
+    return {"sae_to_so": ns(last_so - sae), "so_to_q": ns(last_q - last_so)}
 
 
 def q_crossing(time, values, half, bit, after):
@@ -307,11 +287,10 @@ def main():
     write_includes(folder)
 
     # blocks
-    control = control_block(env, swing)
-    timing = timing_block(env, swing, control["wlen_ramp"])
-    array = array_block(env, swing, control["wlen_ramp"], {**control["edges"], **timing["edges"]})
-    values = stages(control["clk_to_wlen"], array["wlen_to_wordline"], timing["wlen_to_saen"],
-                    array["saen_to_sae"], array["sae_to_so"], array["so_to_q"])
+    periphery = periphery_block(env, swing)
+    array = array_block(env, swing)
+    values = stages(periphery["clk_to_wlen"], periphery["wlen_to_wordline"], periphery["wordline_pulse"],
+                    array["sae_to_so"], array["so_to_q"])
 
     # parameter set and the model's read
     name = f"sram16x16_timing_{corner}.svh"
@@ -332,6 +311,7 @@ def main():
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"access_error_pct = {error_pct(model_ns, transistor_ns):.3f}")
+    print(f"model_over_transistors_pct = {over_pct(model_ns, transistor_ns):.3f}")
     say(f"{cpu_seconds():.0f} s of CPU in the simulators")
 
 

@@ -66,13 +66,14 @@ def crossing(time, values, level, direction, after=None):
     raise MeasureError(f"no {direction} through {level:g}")
 
 
-def edge(time, values, swing, direction, after=None):
-    """Mid-swing time of an edge and the full ramp that has its 20% to 80% time."""
-    levels = (0.2 * swing, 0.8 * swing) if direction == "rise" else (0.8 * swing, 0.2 * swing)
-    start = crossing(time, values, levels[0], direction, after)
-    middle = crossing(time, values, 0.5 * swing, direction, after=start)
-    end = crossing(time, values, levels[1], direction, after=middle)
-    return middle, (end - start) / 0.6
+def replay(name, node, time, values, start):
+    """Behavioural source that repeats a waveform from start on, with start as time zero."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("waveform too short")
+    first = level_at(time, values, start)
+    points = [(0.0, first)] + [(moment - start, value) for moment, value in zip(time, values) if moment > start]
+    text = ", ".join(f"{moment:.6e}, {value:.6f}" for moment, value in points)
+    return f"{name} {node} 0 v=pwl(time, {text})"
 
 
 def latest(moments):

@@ -9,8 +9,8 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
-from timing_set import STAGES, TimingError, access, error_pct, stages, write  # noqa: E402
-from waveforms import MeasureError, crossing, edge, latest, level_at, read_table  # noqa: E402
+from timing_set import STAGES, TimingError, access, error_pct, over_pct, stages, write  # noqa: E402
+from waveforms import MeasureError, crossing, latest, level_at, read_table, replay  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 NAMES = ["v(clk)", "v(q0)"]
@@ -79,19 +79,48 @@ class CrossingTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             self.at("v(q0)", "fall", after=3.5e-9)
 
-    def test_edge(self):
-        # 0 V to 1.2 V in 1 ns: 20% to 80% takes 0.6 ns, a full ramp of 1 ns
-        middle, ramp = edge(self.time, self.table["v(clk)"], 1.2, "rise")
-        self.assertAlmostEqual(middle, 1.5e-9, delta=1e-15)
-        self.assertAlmostEqual(ramp, 1e-9, delta=1e-15)
-        middle, ramp = edge(self.time, self.table["v(clk)"], 1.2, "fall")
-        self.assertAlmostEqual(middle, 3.25e-9, delta=1e-15)
-        self.assertAlmostEqual(ramp, 0.5e-9, delta=1e-15)
-
     def test_level(self):
         self.assertAlmostEqual(level_at(self.time, self.table["v(q0)"], 5.5e-9), 0.8, delta=1e-12)
         with self.assertRaises(MeasureError):
             level_at(self.time, self.table["v(q0)"], 7e-9)
+
+
+class ReplayTest(unittest.TestCase):
+    def setUp(self):
+        self.table = read_table(case("model_edges.txt"), NAMES)
+        self.time = self.table["time"]
+
+    def points(self, line):
+        self.assertTrue(line.startswith("bclk clk_s 0 v=pwl(time, ") and line.endswith(")"))
+        numbers = [float(field) for field in line[len("bclk clk_s 0 v=pwl(time, "):-1].split(",")]
+        return list(zip(numbers[0::2], numbers[1::2]))
+
+    def test_shifted(self):
+        # from 1.5 ns on: 0.6 V at the start, then the points of 2 ns and later
+        points = self.points(replay("bclk", "clk_s", self.time, self.table["v(clk)"], 1.5e-9))
+        self.assertEqual(len(points), 7)
+        self.assertAlmostEqual(points[0][0], 0.0, delta=1e-18)
+        self.assertAlmostEqual(points[0][1], 0.6, delta=1e-6)
+        self.assertAlmostEqual(points[1][0], 0.5e-9, delta=1e-15)
+        self.assertAlmostEqual(points[1][1], 1.2, delta=1e-6)
+        self.assertAlmostEqual(points[3][0], 2.0e-9, delta=1e-15)
+        self.assertAlmostEqual(points[3][1], 0.0, delta=1e-6)
+
+    def test_keeps_the_falling_edge(self):
+        points = self.points(replay("bclk", "clk_s", self.time, self.table["v(clk)"], 1.5e-9))
+        times = [moment for moment, _ in points]
+        self.assertEqual(times, sorted(times))
+        shifted = [(moment + 1.5e-9, value) for moment, value in points]
+        self.assertAlmostEqual(crossing([m for m, _ in shifted], [v for _, v in shifted], 0.6, "fall"),
+                               3.25e-9, delta=1e-15)
+
+    def test_start_outside(self):
+        with self.assertRaises(MeasureError):
+            replay("bclk", "clk_s", self.time, self.table["v(clk)"], 7e-9)
+
+    def test_unequal_lengths(self):
+        with self.assertRaises(MeasureError):
+            replay("bclk", "clk_s", self.time, self.table["v(clk)"][:-1], 1e-9)
 
 
 class LatestTest(unittest.TestCase):
@@ -106,15 +135,14 @@ class LatestTest(unittest.TestCase):
 
 class StageTest(unittest.TestCase):
     def test_chain(self):
-        values = stages(clk_to_wlen=0.3, wlen_to_wordline=0.6, wlen_to_saen=1.4, saen_to_sae=0.1,
-                        sae_to_so=0.5, so_to_q=0.4)
-        self.assertAlmostEqual(values["wordline_pulse"], 0.9, delta=1e-12)
-        self.assertAlmostEqual(access(values), 0.3 + 1.4 + 0.1 + 0.5 + 0.4, delta=1e-12)
+        values = stages(clk_to_wlen=0.3, wlen_to_wordline=0.6, wordline_pulse=0.9, sae_to_so=0.5, so_to_q=0.4)
+        self.assertEqual(values["le_to_q"], 0.4)
+        self.assertEqual(values["wordline_pulse"], 0.9)
+        self.assertAlmostEqual(access(values), 2.7, delta=1e-12)
 
     def test_negative_stage(self):
         with self.assertRaises(TimingError):
-            stages(clk_to_wlen=0.3, wlen_to_wordline=1.6, wlen_to_saen=1.4, saen_to_sae=0.1,
-                   sae_to_so=0.5, so_to_q=0.4)
+            stages(clk_to_wlen=0.3, wlen_to_wordline=0.6, wordline_pulse=-0.1, sae_to_so=0.5, so_to_q=0.4)
 
     def test_missing_stage(self):
         with self.assertRaises(TimingError):
@@ -138,12 +166,21 @@ class WriterTest(unittest.TestCase):
         self.assertTrue(lines[0].startswith("// Written by benches/model/model_bench.py"))
         self.assertIn("ss_cold", lines[0])
         self.assertEqual(lines[1:], [
-            "parameter real clk_to_wlen = 0.3000;",
-            "parameter real wlen_to_wordline = 0.6000;",
-            "parameter real wordline_pulse = 0.9000;",
-            "parameter real sae_to_so = 0.5000;",
-            "parameter real le_to_q = 0.4000;",
+            "parameter real clk_to_wlen = 0.300;",
+            "parameter real wlen_to_wordline = 0.600;",
+            "parameter real wordline_pulse = 0.900;",
+            "parameter real sae_to_so = 0.500;",
+            "parameter real le_to_q = 0.400;",
         ])
+
+    def test_stages_rounded_up_to_a_picosecond(self):
+        values = dict(zip(STAGES, (0.1231, 0.1239, 0.2090, 0.0001, 1.9999)))
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "set.svh")
+            write(path, "ff_hot", values)
+            with open(path) as handle:
+                written = [line.split("= ")[1] for line in handle.read().splitlines()[1:]]
+        self.assertEqual(written, ["0.124;", "0.124;", "0.209;", "0.001;", "2.000;"])
 
     def test_refuses_bad_set(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -164,6 +201,20 @@ class ErrorTest(unittest.TestCase):
         for model, transistor in ((2.0, 0.0), (2.0, -1.0), (math.nan, 2.0), (None, 2.0)):
             with self.assertRaises(TimingError):
                 error_pct(model, transistor)
+
+
+class OverTest(unittest.TestCase):
+    def test_sign(self):
+        self.assertAlmostEqual(over_pct(3.3, 3.0), 10.0, delta=1e-9)
+        self.assertAlmostEqual(over_pct(2.7, 3.0), -10.0, delta=1e-9)
+        self.assertAlmostEqual(over_pct(3.0, 2.0), 50.0, delta=1e-9)
+        self.assertAlmostEqual(over_pct(2.0, 3.0), -100 / 3, delta=1e-9)
+        self.assertEqual(over_pct(3.0, 3.0), 0.0)
+
+    def test_bad_times(self):
+        for model, transistor in ((2.0, 0.0), (0.0, 2.0), (math.inf, 2.0), ("3.0", 2.0)):
+            with self.assertRaises(TimingError):
+                over_pct(model, transistor)
 
 
 if __name__ == "__main__":
