@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from timing_set import STAGES, TimingError, access, error_pct, over_pct, stages, write  # noqa: E402
+from timing_set import STAGES, TimingError, access, error_pct, over_pct, rounded, stages, write  # noqa: E402
 from waveforms import MeasureError, crossing, latest, level_at, read_table, replay  # noqa: E402
 
 ROOT = os.getcwd()
@@ -289,8 +289,10 @@ def main():
     # blocks
     periphery = periphery_block(env, swing)
     array = array_block(env, swing)
-    values = stages(periphery["clk_to_wlen"], periphery["wlen_to_wordline"], periphery["wordline_pulse"],
-                    array["sae_to_so"], array["so_to_q"])
+    # The model holds each stage rounded up to its 1 ps precision, and so do the
+    # printed stages and the sum that the model's read is compared with.
+    values = rounded(stages(periphery["clk_to_wlen"], periphery["wlen_to_wordline"],
+                            periphery["wordline_pulse"], array["sae_to_so"], array["so_to_q"]))
 
     # parameter set and the model's read
     name = f"sram16x16_timing_{corner}.svh"

@@ -43,6 +43,12 @@ def rounded_up(value):
     return math.ceil(value * 1000 - 1e-6) / 1000
 
 
+def rounded(values):
+    """The stages as the parameter set holds them, each rounded up to 1 ps."""
+    check(values)
+    return {name: rounded_up(values[name]) for name in STAGES}
+
+
 def write(path, corner, values):
     """Write the parameter set that the model includes."""
     check(values)

@@ -9,7 +9,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
-from timing_set import STAGES, TimingError, access, error_pct, over_pct, stages, write  # noqa: E402
+from timing_set import STAGES, TimingError, access, error_pct, over_pct, rounded, stages, write  # noqa: E402
 from waveforms import MeasureError, crossing, latest, level_at, read_table, replay  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -181,6 +181,16 @@ class WriterTest(unittest.TestCase):
             with open(path) as handle:
                 written = [line.split("= ")[1] for line in handle.read().splitlines()[1:]]
         self.assertEqual(written, ["0.124;", "0.124;", "0.209;", "0.001;", "2.000;"])
+
+    def test_rounded_set_sums_as_written(self):
+        # Made-up stages that round up to the ff_hot set of the CI run of 2026-12-25
+        # 12:07 UTC and sum to 1.3665 ns before rounding, as that run's did: the
+        # bench compared the model's read of 1.369 ns with the unrounded sum.
+        values = dict(zip(STAGES, (0.10362, 0.20951, 0.52219, 0.30948, 0.22170)))
+        held = rounded(values)
+        self.assertEqual([held[name] for name in STAGES], [0.104, 0.210, 0.523, 0.310, 0.222])
+        self.assertAlmostEqual(access(held), 1.369, delta=1e-9)
+        self.assertEqual(rounded(held), held)
 
     def test_refuses_bad_set(self):
         with tempfile.TemporaryDirectory() as folder:
