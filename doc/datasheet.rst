@@ -165,10 +165,13 @@ tCH, PD inside tPD before an enabled edge, and an access before tWAKE.
 Characterisation
 ----------------
 
-Every figure below comes from the clean-clone CI run started 2026-12-25 03:56 UTC. The macro's 16 columns and the slice's
-column are the drawn column's extraction (capacitance only). The decoder, control,
-sense-enable timing, header and dummy row are schematic netlists with wire
-estimates, so signoff labels these rows "on the schematic". Each entry is the
+Every figure below comes from the clean-clone CI run started 2026-12-25 12:40 UTC. The macro's 16 columns and the slice's
+column are the drawn column's extraction (capacitance only), and the sense
+amplifier's offset is that of its own drawn extraction. The decoder, control,
+sense-enable timing, header and dummy row are schematic netlists; each line that
+crosses an absent column carries that column's extracted wire and gates, and the
+dummy row a real row's extracted wire. signoff labels these rows "on the
+schematic". Each entry is the
 worst figure at that corner, and the worst of 30 mismatch samples where the row
 has samples. The model rows compare the timed model with a read of the whole macro
 at the same corner, and the self-test rows run no process corner.
@@ -186,7 +189,7 @@ end of the word line (``benches/plots/plot_read.sp``, nominal process):
 .. image:: read_waveforms.png
 
 The bit-line differential at SAE over the 30 mismatch samples of every corner,
-from the slice runs of the clean-clone CI run started 2026-12-25 03:56 UTC:
+from the slice runs of the clean-clone CI run started 2026-12-25 12:40 UTC:
 
 .. image:: bl_differential.png
 
@@ -199,8 +202,11 @@ Power and leakage
 -----------------
 
 With alternating reads and writes at 100 MHz at tt (1.2 V, 27 C) the macro draws
-366.3 uW from VDD (``macro_tt`` bench), against the limit of 400 uW. Asleep at
-ff_hot (1.32 V, 125 C) it leaks 17.2 nA a bit, 4.4 uA for the 256 bits
+370.1 uW from VDD (``macro_tt`` bench), against the limit of 400 uW. In that
+pattern D changes in every cycle: each read cycle puts on D a word that toggles
+half of its bits on the way to the next write, so each D bit rises 0.254 times a
+cycle, about the 0.25 of random data. Asleep at
+ff_hot (1.32 V, 125 C) it leaks 17.3 nA a bit, 4.4 uA for the 256 bits
 (``leakage`` bench), against the stretch aim of 5 nA a bit, which is not met. The
 design notes split the leakage into cells, header and the rest of the periphery.
 

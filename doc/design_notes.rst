@@ -123,6 +123,122 @@ Read path at ss_cold
    never high together. The sense amplifier's 0.49 ns (its StrongARM second stage
    waits for the boost to end) stays over its 0.30 ns budget.
 
+Read access of 3.25 ns at ss_cold with a real dummy-row wire
+   Once the dummy row carried a real row's extracted wire (1.66 fF a column), the
+   macro bench at ss_cold gave a read access of 3.25 ns. You need 3.0 ns or less
+   before the periphery is drawn, because its wire adds 0.1 ns to 0.2 ns. Three
+   stages took most of the time before SAE: the kit's NAND3 that forms the clock
+   pulse (0.16 ns), the kit's NAND3 of the timed predecode, which pulls PB down
+   against four row NOR2s (0.29 ns), and the path from the dummy row's fall to SAE
+   (0.40 ns). The fixes are listed below.
+
+   - The clock pulse is a NAND2 of double strength. The enable and the pulse delay
+     are merged ahead of it into one NOR3 (GATE).
+   - The timed predecode is drawn with the row drivers, with 1.5 um series NMOS and
+     WLEN next to the output.
+   - The row NOR2 is drawn too, with a small PB input and a wide PA input, so that
+     PB sees a third less gate.
+   - SAE is a NOR2 of the dummy row's far end and ARMEDN, followed by an inv_4 and
+     the inv_8 driver, in place of the receiver's NAND2 and a second NAND2.
+   - WE is a NAND2 and an inv_8 from WLEN (see the write flip below).
+
+   The dummy row's decode copy follows every change in the decode. Access at
+   ss_cold fell from 3.25 ns to 2.90 ns, and at ff_hot from 1.53 ns to 1.37 ns
+   (read_access 2.898 ns and 1.361 ns in the clean-clone CI run started 2026-12-25
+   12:40 UTC).
+
+Dummy row ahead of the real rows again
+   With the row NOR2 drawn smaller on PB, the first copy of the fan-out in the
+   timing block used three plain inverters as the other rows' loads. Their outputs
+   swung, so their gates added Miller capacitance that the real rows do not have,
+   because an unselected row's NOR2 stays low. The dummy row then arrived 0.115 ns
+   after the selected row, and the development rose to 81 mV at ss_cold. The copies
+   are now whole row NOR2s with PA tied high, like unselected rows.
+
+Development lost at ff_hot
+   With the copies exact, the dummy row arrived only 0.02 ns after the selected row.
+   The development at ss_cold stayed as before (smallest of 30 samples 65.2 mV
+   against 64.8 mV), but at ff_hot the dummy loop had become faster than the cells,
+   and the smallest of 30 samples fell to 45.9 mV. The dummy row's output pull-up is
+   now 4 um against a real row's 6 um. At ff_hot the smallest differential is
+   48.7 mV against 46.7 mV with the first cut's blocks. At ss_cold the pulse is
+   0.07 ns longer than it needs to be, which costs about 0.03 ns of access.
+
+SAE edge too sharp for the amplifier
+   An inv_16 SAE driver brought SO 0.14 ns earlier at ss_cold, but in ff_hot sample 3
+   the amplifier read a zero as a one with 48.6 mV at SAE. The same sample reads
+   correctly with the inv_8. The amplifier's tail turns on low on the SAE edge and
+   its latch is enabled through two inverters, so a slower edge gives the first
+   stage more time before the latch decides. The driver stays at inv_8.
+
+Write flip measured from an earlier word line
+   The faster decode raises the word line 0.34 ns earlier at ss_cold, and the write
+   flip is measured from the word line, so flip_ns grew although the cell flips
+   earlier than before. WE is now a NAND2 of double strength and an inv_8 from WLEN,
+   two stages fewer than the NOR2B and the buffer. An inv_16 on WE was slower,
+   because the NAND2 could not drive it. The worst flip of 30 samples is 0.90 ns at
+   fs_hot (0.82 ns with the first cut's blocks), against the limit of 1.0 ns.
+
+Read path at ss_cold, second cut
+   The macro bench at ss_cold, first read of word 0, measured at the far column
+   (column 15), all at 50% of VDD. Both cuts were simulated with the same extracted
+   column. Q15 rises in this read, and the last Q bit, which falls, sets the access.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - Budget (ns)
+        - First cut (ns)
+        - Second cut (ns)
+      * - CLK to WLEN
+        - 0.45
+        - 0.32
+        - 0.19
+      * - WLEN to the far end of the word line
+        - 0.55
+        - 0.65
+        - 0.43
+      * - Word-line pulse at the far end
+        - 0.25 to 0.35
+        - 0.64
+        - 0.71
+      * - Word line off to SAE
+        - in the pulse
+        - 0.45
+        - 0.36
+      * - SAE to SO
+        - 0.30
+        - 0.73
+        - 0.72
+      * - SO to Q15
+        - 0.45
+        - 0.27
+        - 0.27
+      * - CLK to the last Q bit
+        - 2.1
+        - 3.27
+        - 2.90
+
+   The pulse is the dummy row's own loop, from its far end through WLON and the
+   decode back to the word line's fall, and it sets the development at SAE. The
+   second cut gains outside that loop: in CLK to WLEN, in the rising edge of the
+   decode and in the path from the dummy row's fall to SAE. The latch's falling Q
+   is 0.22 ns slower than its rising Q and sets the access in both cuts.
+
+Stand-in loads lighter than the extraction
+   Every absent column of the slice, and every column of the dummy row's wire in
+   both the slice and the macro, carried 0.5 fF of estimated wire on each line,
+   where the extracted column carries 1.66 fF a word line, 6.91 fF on SAE, 1.49 fF
+   on WE, 0.98 fF on PRE_N and 0.95 fF on LE. The dummy row therefore had 8 fF of
+   wire against a real row's 26.6 fF and ended the pulse early. ``make loads`` now
+   sums every capacitor of the extracted column that touches each of these lines
+   (``spice/column_loads.py``) into ``spice/column_loads.csv``, which
+   ``spice/typeout.py`` reads for the stand-ins, and ``make check-typeout`` fails
+   when the table no longer matches the extraction. The dummy row takes the word
+   line's figure. With the real row's wire the read access at tt rose from 2.00 ns
+   to 2.02 ns and wake at tt from 7.99 ns to 8.02 ns.
+
 Power-down next to an enabled edge
    PD rising from 0.3 ns before to 0.2 ns after an enabled edge could set the sleep
    latch before ACT was seen, so PDC cut the word line and WE short and a write
@@ -135,6 +251,16 @@ Power-down next to an enabled edge
    passed at every corner: the word written was whole or, with PD 0.3 ns ahead,
    not written at all, and the word read was held on Q. The 208 cells that no case
    writes kept their data.
+
+Power-down window swept
+   ``make pd-window`` raises PD at offsets from 0.3 ns before to 0.2 ns after a
+   write edge and a read edge, in steps of 0.05 ns, on the whole macro at ss_cold
+   and ff_hot (``benches/pd_window.sp``, 22 runs outside signoff). In the run of
+   2026-12-25 on the design of this cut, every write was whole (all 16 cells old
+   or all new) and every read left Q whole, at both corners. With PD 0.15 ns or
+   more ahead of the edge at ss_cold, and 0.10 ns or more at ff_hot, the access did
+   not start. From 0.10 ns (ss_cold) and 0.05 ns (ff_hot) ahead of the edge onwards
+   it ran whole.
 
 No power-up state
    The benches preset the control latches, which hid that with ACTI set and PDCI
@@ -281,7 +407,8 @@ Offset and boost
    balanced and XMC1N 0.2 um long (see the layout notes), the clean-clone CI run
    started 2026-12-25 03:56 UTC gave 47.8 mV and 25.3 mV, both at ff_hot, which
    leaves 22.5 mV, above the plan's 20 mV aim. The offset bench runs the
-   amplifier's schematic. The offset misses the plan's 25 mV target by 0.3 mV at
+   amplifier's schematic. That bench has since been replaced by one on the drawn
+   amplifier's extraction (below), whose offsets are larger. The offset misses the plan's 25 mV target by 0.3 mV at
    ff_hot, so the row sense_offset stays a stretch row. The boost is longest
    at ss_cold, 130 ps in the slowest sample, which the device note now gives. It
    was left at that length, since a shorter boost slows the fast corners'
@@ -289,6 +416,290 @@ Offset and boost
 
 Nominal SAE to SO or SOB is 0.25 ns at tt and 0.43 ns at ss_cold, and 0.49 ns in the
 slowest of 30 mismatch samples at ss_cold (block bench, 40 mV split).
+
+The sense amplifier is a drawn leaf of its own. The column script writes its GDS
+(``build/layout/sram_sense_amp.gds``) in the same Magic run as the column, with every
+port labelled on metal, and ``signoff/sram_sense_amp.toml`` holds it alone to the
+kit's DRC deck, to LVS against ``build/sram_sense_amp.spice`` and to the row
+sense_reads (a 1 and a 0 read from a 40 mV split on its extraction, at tt, ss_cold
+and ff_hot). The macro configuration lists the amplifier with its layout, so
+``sa_offset`` simulates its extraction. The slice and the macro still simulate the
+column's own extraction, in which the amplifier is flattened.
+
+Offset bench
+   ``sa_offset`` bisects on a signed bit-line split under the conditions of a read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Item
+        - In the bench
+      * - Common mode
+        - One line at VDD, the other lowered by the split
+      * - Sign
+        - Above 0 BLB is lowered (a read of a 1), below 0 BL is lowered (a read of
+          a 0). A positive offset works against reading a 1.
+      * - Bit lines
+        - Each floats through 1 Mohm with 26 fF (the column's 21.6 fF of bit-line
+          wire outside the amplifier, and the junctions and gates of the cells,
+          precharge and write driver), the column's 1.65 um by 1.5 um gate load and
+          0.8 fF between the lines, so kickback acts as in a read
+      * - SAE
+        - From sg13g2_nand2_2 and sg13g2_inv_8 as in the timing block, with 205 fF
+          for the other 15 amplifiers and the line (about 220 fF in all)
+      * - Outputs
+        - The output latch, with LE low
+      * - Search
+        - From plus and minus 80 mV, eight halvings to 0.6 mV. A sample that
+          decides the same way at both ends prints 80 mV with its sign.
+
+   It prints ``offset_signed_mv`` and ``offset_mv``, its magnitude, which the row
+   sense_offset takes. One sample takes 3.2 s of CPU at ss_cold.
+
+Static bisection against the slice
+   The review measured 15.9 mV at ff_hot on the drawn amplifier and 38.9 mV with the
+   lines as in a read, yet the slice read every sample with 44.4 mV. Neither figure
+   could be reproduced from the amplifier's netlist. The previous bench, run on the
+   amplifier's own extraction of the previous layout and on the amplifier cut out of
+   the column's extraction, gave the following (mV, no mismatch):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench and netlist
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Previous bench, schematic
+        - 0.73
+        - 0.44
+        - 2.39
+      * - Previous bench, amplifier's extraction
+        - 3.17
+        - 1.71
+        - 5.13
+      * - Same, one line held at VDD
+        -
+        -
+        - 5.08
+      * - Same, also with the column's line load and the macro's SAE load
+        -
+        -
+        - 5.55
+      * - Previous bench, amplifier cut out of the column's extraction
+        -
+        -
+        - 4.77
+      * - Same, one line at VDD, the column's line load and the macro's SAE load
+        -
+        -
+        - 5.86
+
+   tt and ss_cold agree with the review. At ff_hot the amplifier, alone or as part of
+   the column, needs about 5 mV, and neither the common mode nor the loads move it by
+   more than 1 mV. With mismatch, the new bench on the previous layout gave a worst
+   sample of 30.3 mV at ff_hot against the slice's smallest differential of 47.8 mV,
+   so the bisection on the amplifier's own extraction no longer contradicts the
+   slice. The mismatch draws of the two benches fall on different devices, so a
+   sample of one cannot be compared with the same sample of the other.
+
+The redraw
+   OUT and DIODE are mirror images in diffusion. The input pair is drawn
+   AABBBBAAAABB with TAIL on every second row and at both ends, so each of DIODE and
+   OUT has three shared rows, and the row order turned end for end exchanges them
+   with BL and BLB. The mirror is drawn XMP2 XMP2 XMP1 XMP1 with VDD at both ends,
+   so each node has one shared column, and the DIODE track runs on as far as the OUT
+   track. The wiring on OUT and DIODE is now 9.77 fF and 9.96 fF, against 10.25 fF
+   and 11.58 fF, and their drain diffusion is 2.19 um2 each, against 2.19 um2 and
+   3.24 um2. DECA and DECB have the same drain junctions (XPCB's drain is padded to
+   the 0.31 um2 of XPCA's longer one). Their wiring still differs, 3.50 fF against
+   3.16 fF, because DECA reaches XPCB down the left edge on Metal1 and DECB crosses
+   to XNCA on poly.
+
+Offset exposed by the balanced first stage
+   With only the first stage redrawn, the systematic offset went to -7.0 mV at
+   ff_hot, -12.3 mV at tt, -19.5 mV at ss_cold and beyond -80 mV at sf_cold, and the
+   column's own bench read a 0 as 1 at ss_cold. The diffusion strip on DECB and the
+   wider XPCB drain had been added to even out the latch, but they had also offset
+   the heavier DIODE of the first stage. With the first stage balanced they tipped
+   the latch toward SO. Without the strip the systematic offset was -0.5 mV to
+   -18.0 mV, without both 2.7 mV to 8.6 mV. The strip is gone and XPCB's pad gives
+   it the same drain as XPCA.
+
+Diffusion dummies on TAIL
+   Diffusion dummies at both ends of the pair (TAIL on both sides, gates on VSS,
+   with a 2 um dummy in the schematic for LVS) passed DRC and LVS, but the 30
+   samples at sf_cold spread over more than plus and minus 80 mV. Magic gave one
+   dummy the whole TAIL diffusion a second time (3.10 um2 and 28.5 um of edge), on
+   top of each finger's own share, so TAIL fell late and the latch fired before the
+   first stage had moved. On a copy of one sample's netlist with the dummy's
+   junctions removed, OUT led DIODE by 13.3 mV instead of 6.9 mV when LATCH
+   rose. The dummies are poly only, as before, now tied to VSS along both edges.
+
+Worst sample set by the latch
+   With the first stage redrawn and the latch's junctions matched, the mean offset
+   was within 2 mV at every corner, but the worst of 30 samples was 35.5 mV at
+   ff_hot and 78.3 mV at sf_cold, both in sample 16. A shift of one sigma on one
+   device's gate gave the following change of offset (mV):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - ff_hot
+        - sf_cold
+      * - XMIN1 (all six fingers)
+        - 5.0
+        - 4.4
+      * - XLA
+        - 3.8
+        - 5.6
+      * - XNCA (1 um)
+        - 4.4
+        - 6.3
+      * - XPCA
+        - -0.6
+        - 0
+      * - XMP2
+        - 0.6
+        - 0
+
+   The latch's four input devices gave more of the variance than the pair. XNCA and
+   XNCB are now 2 um by 0.16 um, which fits in the latch's existing diffusion
+   height, and the deviation fell from 10.8 mV to 9.3 mV at ff_hot and from 19.6 mV
+   to 12.2 mV at sf_cold. The wider devices slowed the slowest ss_cold sample by
+   8 ps, to 0.807 ns. XMC1N at 0.16 um made it 0.840 ns, and at 0.24 um it is
+   0.798 ns, so XMC1N is 0.24 um and its SAEB contact moved 0.04 um to the right.
+
+The pair's area
+   The pair's area was not raised. The column script places its Via3 and the SAE
+   label at fixed heights in the amplifier's own frame (VSS at 0.60, 5.865 and
+   17.20 um, VDD at 3.145 and 37.27 um, SAE at 28.11 um), and the pair lies between
+   the VSS rail at 17.20 um and SAE, so a longer pair needs those heights to follow
+   the amplifier's script.
+
+Offsets before and after the redraw
+   Each figure is from ``signoff sim signoff/sram16x16.toml sa_offset --corner C``,
+   with ``--samples 0`` for the systematic offset and ``--samples 30`` for the
+   mean, the deviation and the worst sample. The previous layout ran through a
+   copy of the configuration that named its GDS, so the draws fell on the same
+   devices. All figures in mV:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Systematic, before
+        - Systematic, after
+        - Mean and deviation, before
+        - Mean and deviation, after
+        - Worst, before
+        - Worst, after
+      * - tt
+        - 3.4
+        - 0.3
+        - 3.4, 10.6
+        - -0.2, 9.1
+        - 31.6
+        - 29.7
+      * - ss_cold
+        - 1.6
+        - -0.9
+        - 2.3, 10.3
+        - -1.2, 9.0
+        - 31.6
+        - 29.1
+      * - ff_hot
+        - 5.3
+        - 1.6
+        - 4.9, 9.9
+        - 0.7, 9.3
+        - 30.3
+        - 30.9
+      * - sf_cold
+        - 0.3
+        - -0.3
+        - 1.1, 17.8
+        - -0.6, 12.2
+        - 61.6
+        - 44.7
+      * - fs_hot
+        - 2.8
+        - 0.9
+        - 2.9, 12.0
+        - 0.4, 9.5
+        - 35.9
+        - 32.2
+
+   Sample 16 is the worst at every corner, before and after. It draws about
+   2 sigma on XLA, XNCB, one XMP2 finger and two fingers of the pair, all against
+   a read of a 1. Without it the worst sample is 15 mV at ff_hot and 22 mV at
+   sf_cold.
+
+SAE to SO on the drawn amplifier
+   SAE to SO in ``sa_tran`` (40 mV split, SAE from the SAE driver loaded as the line)
+   is 0.431 ns at tt, 0.738 ns at ss_cold and 0.312 ns at ff_hot, against 0.422 ns,
+   0.720 ns and 0.302 ns before. In the slowest of 30 mismatch samples at ss_cold it
+   is 0.798 ns, against 0.800 ns before. These figures include the edge of the loaded
+   SAE line, so they are longer than the 0.49 ns measured with an ideal 50 ps edge.
+
+Margin on the drawn amplifier
+   The clean-clone CI run started 2026-12-25 12:40 UTC (commit 780a1b0) gave the
+   following, each over 30 mismatch samples: the smallest differential at SAE is
+   the slice's bl_diff_min_mv, the offsets are ``sa_offset``'s signed figures, and
+   the margin is the smallest differential less the worst offset at the same
+   corner. The last column is the smallest differential less the mean offset's
+   magnitude, in the offset's deviations. The run of 12:07 UTC gave the same
+   figures. All figures in mV:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Smallest differential
+        - Offset mean, deviation
+        - Worst offset
+        - Margin
+        - Margin in deviations
+      * - tt
+        - 63.7
+        - -0.2, 9.1
+        - 29.7
+        - 34.1
+        - 7.0
+      * - ss_cold
+        - 73.6
+        - -1.2, 9.0
+        - 29.1
+        - 44.6
+        - 8.1
+      * - ff_hot
+        - 51.9
+        - 0.6, 9.3
+        - 30.9
+        - 21.0
+        - 5.5
+      * - sf_cold
+        - 66.5
+        - -0.6, 12.2
+        - 44.7
+        - 21.8
+        - 5.4
+      * - fs_hot
+        - 55.7
+        - 0.4, 9.5
+        - 32.2
+        - 23.5
+        - 5.8
+
+   The margin is above the plan's 20 mV aim at every corner, thinnest at ff_hot
+   (21.0 mV). The goal sense_margin_mv takes the worst figure of each row over all
+   corners, the smallest differential of any corner (51.9 mV, ff_hot) less the
+   worst offset of any corner (44.7 mV, sf_cold), and prints 7.3 mV, above its
+   bound of 0 but not the margin of any one corner. For it to reach 20 mV, the
+   worst offset at sf_cold would have to fall by 12.8 mV. The worst offset is above the 25 mV target of the stretch row
+   sense_offset at every corner, through sample 16, so that row stays a printed
+   stretch figure.
 
 Power
 -----
@@ -303,6 +714,16 @@ have been made so far:
    dummy cells hold their state with BL at VSS and BLB at VDDP, so the dummy row
    draws no read current. The slice fell from 248 uW to 190 uW.
 3. The second cut of the sense amplifier described above.
+
+Power at random data
+   The power row's pattern changed D only at writes, 0.12 rising edges a bit a
+   cycle, half of random data. ``macro_tt`` now puts a word on D in each read that
+   toggles half of the bits on its way to the next write, 0.254 rising edges a bit
+   a cycle. The data latches were open through every read, so each toggle also
+   drove DL and its 48 fF strap in every column. They now open only while CLK is
+   low before a write, and the DL strap ends at the write driver.
+   In the clean-clone CI run started 2026-12-25 12:40 UTC the power row gave 370.1 uW at tt with
+   this pattern, against the limit of 400 uW.
 
 Sleep leakage
 -------------
@@ -438,6 +859,18 @@ Reads lost under mismatch with the column extracted
    ss_cold, 256 bits at tt in macro_tt, and no run that stopped. read_mismatch and
    sense_outputs_exclusive are met and have left ``signoff/pending``.
 
+DL strap
+   DL enters the column at the foot and its Metal4 strap now ends at the write
+   driver's DL rail, with the DL label on it. The extracted DL capacitance fell from
+   47.95 fF to 23.13 fF, most of it to the VSS and VDD straps beside it over the
+   amplifier and the output latch.
+
+Column bench
+   ``benches/column.sp`` drives precharge, SAE and LE through sg13g2_buf_8 from its
+   sources, and VDD and VDDP through 1 ohm. On the extracted column it reads both
+   words at tt, ss_cold and ff_hot, with SAE to Q of 0.644 ns, 1.089 ns and
+   0.479 ns.
+
 Column alone
    The column's own bench (``benches/column.sp``) reads a 0 and a 1 with a fixed
    0.3 ns word-line pulse through 1 kohm and SAE and LE from ideal edges. On the
@@ -572,6 +1005,29 @@ Runs that did not finish
    amplifier's noise, if a .noise deck is added, keeps the sparse solver in its own
    deck, because KLU breaks .noise.
 
+Slice run time
+   A slice run took 47 s at ss_cold on a loaded machine (one sample, the
+   ``rusage`` figures of ngspice). Most of it was spent evaluating devices that
+   never switch in a read: 450 access-gate loads of the absent columns, the data
+   latches of the 15 absent columns in the control block, and the capture
+   flip-flop's internal devices. The absent columns' gates are now one kit device
+   with m=15 a line at the middle of the line's run, the data latches sit at the
+   column feet outside the control block, and the Q load is the flip-flop's input
+   pair. The same sample then took 25.7 s, with the same figures to every printed
+   digit for the first two changes. Because the load devices draw their own
+   mismatch, every sample's draw changed with them.
+
+Operating point held by every preset node
+   The whole macro's operating point took 72 s at tt, five times the cost of a
+   transient iteration for each of its iterations. ngspice forces every .ic node
+   again in each iteration of the operating point, at a cost that grows with the
+   matrix, and the benches set both nodes of every cell and latch (581 nodes).
+   Only one node of each cell and latch is now set, and the direct Newton attempt,
+   which never converges from the all-zero start, is skipped (``noopiter``). The
+   operating point then took 32 s, with every node within 0.15 uV of the old
+   solution, and the wake bench at tt, which finds three operating points, fell
+   from 7.2 minutes to 3.9 minutes.
+
 Time step of the long benches
    The transient benches give ngspice a print step of 50 ps, which is also its
    largest internal step. A step of 250 ps cut the macro bench at tt from 299 s to
@@ -599,8 +1055,21 @@ Whole run time
    In the clean-clone CI run started 2026-12-25 03:56 UTC, with nothing else on
    the machine, the same runs took 285 core-minutes (the slice 109, the
    co-simulation 47), the benches 37 minutes of wall time, the faults 12.5 and the
-   whole of ``.ci/run`` 50. The row ci_run_time therefore stays in
+   whole of ``.ci/run`` 50. The row ci_run_time therefore stayed in
    ``signoff/pending`` with that time.
+
+   Four further changes brought it within the aim: the slice's absent columns as
+   kit devices with m=15 and the data latches at the column feet (slice run time,
+   above), one preset node a cell with ``noopiter`` (above), the self-test's
+   co-simulation with its reset edges 2 ns apart (self-test, below), and the
+   timing-chain fault caught by an own row of the slice at nominal process instead
+   of the macro's read access, so that the faults rerun five slice runs. In
+   the clean-clone CI run started 2026-12-25 12:40 UTC (commit 780a1b0, 8 cores, nothing else on the
+   machine) the benches took 166 core-minutes (the slice 52, the co-simulation 31,
+   the power-down-entry and wake benches 17 each, the macro 16, macro_tt 11) in
+   21.9 minutes of wall time, the faults 54 s, and the whole of ``.ci/run``
+   23.0 minutes. macro_tt is the longest single run at 11.0 minutes, over the
+   plan's 8 minutes a run. The row ci_run_time is gone from ``signoff/pending``.
 
 Timed model
 -----------
@@ -668,21 +1137,93 @@ model --corner CORNER``, one corner at a time) gave:
      - 2.548
      - 3.1
 
-The model is fast at every corner. A run of the whole macro at tt with every stage
-edge saved put 43 ps of the shortfall between WLEN and SAE, and the other stages
-within 3 ps of the blocks' figures. Its cause was not traced further.
+The table above is from the first model bench. Its model was fast at every
+corner, which the next entries trace and mend.
 
-Block edges too sharp
-   The first tt run drove each block of the read path with 80 ps edges, and the
-   model came out 3.7% fast. Each block is now driven through 100 ohm by a ramp
-   whose 20% to 80% time is that of the edge the block before it gave.
+Model faster than the transistors
+   In the clean-clone CI run the model's access was 2.4% to 3.2% shorter than the
+   whole macro's read at every corner, so the macro's only timing view was
+   optimistic. A copy of the whole-macro read at ss_cold that saved every stage
+   edge, set against the block decks of the same run (netlists of 09:35 UTC,
+   model 3.184 ns, transistors 3.283 ns), put 60 ps of the shortfall in WLEN to
+   SAEN (1.528 ns in the timing deck, 1.588 ns in the macro), 26 ps in SAEN to SAE
+   (0.157 ns against 0.183 ns) and 16 ps in SAE to the last Q bit (1.176 ns
+   against 1.192 ns). Copies of the timing deck traced the WLEN to SAEN part:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Timing deck, ss_cold
+        - WLEN to dummy row at the far end (ps)
+        - WLEN to SAEN (ps)
+      * - As in the bench
+        - 710
+        - 1528
+      * - VDDP forced to the macro's waveform
+        - 723
+        - 1540
+      * - WLEN forced to the macro's waveform
+        - 725
+        - 1531
+      * - Both
+        - 740
+        - 1554
+      * - Both, with WEL and the address at VDDP
+        - 727
+        - 1548
+      * - The same, with a copy of the control block's WLON input gate (XRW)
+        - 728
+        - 1566
+      * - Whole macro
+        - 744
+        - 1588
+
+   Each block deck ran alone on its own header, so VDDP drooped less than in the
+   macro, where the control, decoder, timing block and drivers draw on one header
+   at once. The straight ramps had the 20% to 80% time of the real WLEN and SAEN
+   edges but not their slow last fifth. WLON missed the control block's input, and
+   the pins that the control block drives (WEL, the latched address) sat at VDD
+   instead of VDDP. The bench now takes the periphery's stages from one read of the
+   one-column slice, which holds the whole periphery with the macro's wires and the
+   columns' loads, and drives the array deck with the slice's own waveforms of
+   WLEN, WLON, PRE_N, SAEN and LEI.
+
+Replayed edges stepped finely
+   The first version repeated the slice's waveforms as PWL sources, and at ff_hot
+   the model came out only 0.1% slower than the transistors. Driven by the whole
+   macro's own waveforms of the same five nets and of VDDP, the array deck still
+   read 18 ps faster than the macro from SAE to the last Q bit (515 ps against
+   533 ps). Every corner of a PWL source is a breakpoint, so the deck took 281 time
+   points in 2.6 ns, about 108 a ns, where the macro, held at the 50 ps print step,
+   takes about 23, and its word line and SAE edges came out sharper. As behavioural
+   sources (``v=pwl(time, ...)``), which set no breakpoints, the same waveforms gave
+   62 time points and 531 ps, and the array deck now uses them. Set against the
+   stage-edge copies of the whole-macro read, the slice's CLK to SAE came out
+   76 ps longer than the macro's at ss_cold and 22 ps longer at ff_hot, and the
+   array deck, driven by the slice's edges, 10 ps and 9 ps shorter from SAE to the
+   last Q bit, because the later SAE leaves the bit lines more time. On the
+   netlists of 10:12 UTC the model is 1.6% (ff_hot) to 3.5% (ss_cold) slower than
+   the transistors (table in the model page).
 
 Bench time
-   The bench takes 184 s (ff_hot) to 247 s (sf_cold) of CPU a corner, against
-   about 3 minutes in the plan. About 60% of it is the whole macro's read, mostly
-   its operating point. Presetting the latches by .nodeset instead of .ic halved
-   the time but broke the read, and ``noopiter`` saved only 9%, so the .ic
-   presets stay.
+   With the slice in place of the control and timing decks the bench takes 94 s to
+   135 s of CPU a corner, about half of it in the whole-macro read.
+
+Parameter set rounded down by the model's precision
+   At ff_hot the model's access came out only 1.4 ps above the transistors'. The
+   parameter set gave each stage to 0.1 ps and the model's 1 ps time precision
+   rounds the access to the nearest picosecond, which could make the model up to
+   0.75 ps faster than the block simulations gave. Each stage is now rounded up to
+   a whole picosecond when the set is written.
+
+Model read against the unrounded stages
+   The first clean-clone CI run after the stages were rounded up (started
+   2026-12-25 12:07 UTC) stopped the model bench at ff_hot, sf_cold and fs_hot:
+   the model read 1.369 ns at ff_hot, and the bench compared it with the sum of
+   the unrounded stages, 1.3665 ns, which is 2.5 ps away against the bench's
+   2 ps tolerance. The bench now rounds the stages first and prints, writes and
+   sums the rounded figures, which are the ones the model holds
+   (``tests/model/test_measure.py`` has the case).
 
 Timing-chain slip
    The planted circuit fault (``tests/faults/se_timing_slip.patch``) puts one
@@ -710,7 +1251,16 @@ Timing-chain slip
    fault: the macro bench on the patched copy gave 3.696 ns at ss_cold against
    3.5 ns, and 3.678 ns in the faults of the clean-clone CI run started
    2026-12-25 03:56 UTC, after the sense amplifier's last change. The fault entry
-   therefore names read_access.
+   then named read_access.
+
+   With the faster chain of the second cut, the delay cell between the SAE gate's
+   NOR2 and its inv_4 added only 0.44 ns, and the slice read at ss_cold in 3.40 ns.
+   The planted slip now sits between the inv_4 and the inv_8, where its weak output
+   drives the inv_8. It is caught by slice_read_access, a row of the slice at
+   nominal process that keeps 0.3 ns of the specification's 3.5 ns for the wire
+   that drawing the periphery adds (3.509 ns at ss_cold in the faults of the clean-clone CI run started 2026-12-25 12:40 UTC,
+   against 2.940 ns without the fault). The fault therefore reruns five
+   slice runs of under a minute instead of five macro runs.
 
 Self-test
 ---------
@@ -719,7 +1269,7 @@ Start lost in the reset synchroniser
    The first co-simulation of the controller on the whole macro (``bist_macro`` at
    tt) ran to its 200 ns end without done. The controller's reset takes two rising
    edges to release, and start had risen and fallen within them. The bench now
-   releases reset before the first edge and raises start after the second, and at
+   releases reset before the first edge and raises start after the second, and these first three edges come 2 ns apart (see Co-simulation run time), and at
    tt the controller ran March C- on word 6 and reported pass at 143.1 ns, after
    13.6 minutes of CPU.
 
@@ -737,3 +1287,62 @@ Synthesis period
    The flow mapped the controller for a period of zero, because it reads the period
    from the SDC only where it is written as a number. The flow's configuration now
    gives ABC_CLOCK_PERIOD_IN_PS.
+
+Start held through reset
+   The controller's start edge detector was reset with the rest of the
+   controller, to 0, so a start held high while reset was released was taken as an
+   edge two clock edges later and began a run. The detector is now reset by
+   reset_n itself to 1 and samples start at every edge from the release on, so a
+   held start begins no run until it has fallen and risen. The register's value is
+   used only once the synchronised release has reached the sequencer two edges
+   later, so a release near a clock edge cannot split the state. Two cases of kind
+   held in the bist bench hold start through a reset and check that busy and done
+   stay low for eight cycles. The controller before the change failed both.
+
+Unknown read data
+   The compare was ``macro_q != expected`` and the report set failed by an OR, so
+   an X on Q made failed and pass unknown, and the address capture, gated by
+   ``!failed``, never fired again. The compare is now an if with an else, which
+   sends an unknown match to the failure branch, so pass is a known 0 and the
+   address of the first unknown read is reported. Synthesis sees the same logic.
+   The bist bench has a fault kind unknown that holds a cell at X. The controller
+   before the change gave pass unknown and address 0 for both cases with an
+   unknown cell in the range.
+
+Co-simulation run time
+   The bist_macro run took 9.4 to 9.7 minutes a corner in the clean-clone CI run.
+   A copy of the run at tt stopped at 0.1 ns took 77 s of CPU on the netlists of
+   09:50 UTC and 53 s on those of 10:12 UTC, which skip the direct Newton attempt
+   (``.option noopiter`` in ``benches/macro_dut.inc``). A 30 ns copy took 146 s.
+   The transient holds about 25 time points a ns, close to the 20 of the 50 ps
+   step, so its cost follows the simulated time, and an access cycle costs several
+   times an idle one. The attempts, at tt on a machine shared with other runs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - done (ns)
+        - CPU (min)
+        - Result
+      * - The deck as it was, netlists of 10:12 UTC
+        - 143.1
+        - 9.89
+        - pass
+      * - Only done, pass and the supply saved, 30 ns copy
+        -
+        - 2.50, against 2.44 for the copy that saves every node
+        - no gain, not kept
+      * - The two reset edges and the start edge 2 ns apart with CEN high, then
+          100 MHz, netlists of 10:12 UTC
+        - 126.6
+        - 9.08
+        - pass at every corner, kept
+
+   With the change the five corners took 9.00 (ss_cold), 9.88 (ff_hot), 9.56
+   (sf_cold), 7.78 (fs_hot) and 9.08 (tt) minutes of CPU and 10.5, 11.8, 11.4, 9.6
+   and 10.8 minutes of wall time, 45 core-minutes in all, and each stopped at done
+   with pass. Cutting 16.5 ns of idle reset time saved 48 s of CPU, about 3 s a ns.
+   The ten accesses and two drain cycles of March C- on one word, which must be
+   simulated at 100 MHz with the 50 ps step, then cost about 40 s each, so a run
+   cannot come near 4 minutes with what the bench must show.

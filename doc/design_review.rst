@@ -5,7 +5,8 @@ The plan of sram16x16 was reviewed against its specification before design work
 began, and again by a second reading of the plan (cases R2). The changes that the
 first cut made to the plan were then reviewed in the same way, by reading and hand
 arithmetic only (cases R3), and the first cut itself was reviewed with its
-netlists, slice waveforms and whole run (cases R4). Each case below failed for the
+netlists, slice waveforms and whole run (cases R4), and the macro with its column
+drawn by the same means (cases R5). Each case below failed for the
 plan or the design as it stood. The table gives the fix that the design carries and the bench or
 run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``.
 
@@ -212,3 +213,76 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        entry, power-up and macro decks are written by hand, with per-bit probes
        from .control loops and short includes.
      - ``make netlists`` and ``make check-typeout``, and the benches themselves.
+   * - R5.1
+     - The sense margin was taken from the schematic amplifier. The drawn
+       amplifier's static bisection gave 15.9 mV at ff_hot against 2.4 mV, and
+       DIODE carried 1.4 fF more wire than OUT.
+     - major
+     - The amplifier is a drawn leaf of its own and ``sa_offset`` bisects its
+       extraction in a read's conditions: one line at VDD and the other lowered,
+       each floating with the column's bit-line load, SAE from the SAE driver into
+       220 fF. OUT and DIODE are drawn as mirror images (9.77 fF and 9.96 fF, equal
+       drain diffusion), DECA and DECB have equal junctions, and the latch's input
+       devices are 2 um wide. The systematic offset fell to 1.6 mV or less at
+       every corner. The pair's diffusion dummies were drawn and taken out again,
+       and the pair's area was not raised (design notes).
+     - Stretch row sense_offset and the goal sense_margin_mv on the extracted
+       amplifier, 30 samples at every corner, and ``signoff/sram_sense_amp.toml``.
+       In the clean-clone CI run started 2026-12-25 12:40 UTC the worst
+       offset is 44.7 mV (sf_cold, sample 16), and the smallest differential less the worst offset at the
+       same corner is at least 21.0 mV (ff_hot). The goal, which combines the
+       worst figures of different corners, prints 7.3 mV.
+   * - R5.2
+     - Stand-in loads of 0.5 fF a line for every absent column and the dummy row,
+       against 1.66 fF to 6.91 fF in the extraction.
+     - major
+     - ``make loads`` sums the extracted column's capacitance on each line into
+       ``spice/column_loads.csv``, which the typeout reads. The dummy row carries
+       a real row's wire, the absent columns' gates follow the present blocks
+       (the amplifier's own SAE gates), and ``sa_offset`` loads SAE with 220 fF.
+     - ``make check-typeout`` (the table against the extraction) and the slice's
+       rows at every corner and sample in the CI run.
+   * - R5.3
+     - The model's access is 2.4% to 3.2% shorter than the transistors' at every
+       corner (3.134 ns against 3.228 ns at ss_cold).
+     - minor
+     - The periphery's stages come from one read of the slice, which runs the
+       control, decoder and timing block on one header with the macro's wires and
+       the columns' loads, and the array deck repeats the slice's waveforms as
+       behavioural sources. Each stage is rounded up to the model's 1 ps.
+     - Rows model_access and model_not_optimistic (``model`` bench, every
+       corner). In the clean-clone CI run started 2026-12-25 12:40 UTC the model is 0.29% (ff_hot) to
+       1.25% (fs_hot) slower than the transistors.
+   * - R5.4
+     - macro_tt toggled D 0.12 times a bit a cycle, half of random data, and DL
+       ran on a 48 fF strap down the whole column.
+     - minor
+     - D toggles 0.254 times a bit a cycle, the data latches open only before a
+       write, and the DL strap ends at the write driver (23.1 fF). The datasheet
+       states the activity with the power row.
+     - Row power. 370.1 uW at tt in the clean-clone CI run started 2026-12-25 12:40 UTC.
+   * - R5.5
+     - The column's own bench drove SAE, LE and VDDP from ideal sources.
+     - minor
+     - Precharge, SAE and LE come through sg13g2_buf_8, VDD and VDDP through
+       1 ohm.
+     - Row column_reads in ``signoff/sram_column.toml``.
+   * - R5.6
+     - pd_entry raised PD only 0.3 ns before and 0.2 ns after an enabled edge.
+     - minor
+     - ``make pd-window`` sweeps PD from 0.3 ns before to 0.2 ns after a write
+       edge and a read edge in 0.05 ns steps at ss_cold and ff_hot.
+     - The sweep of 2026-12-25 (design notes): every write whole or not done and
+       every read whole on Q at all 22 points.
+   * - R5.7
+     - start high while reset is released is taken as a start edge.
+     - minor
+     - The edge detector is reset by reset_n to 1 and samples start from the
+       release on, so a held start begins no run.
+     - Row bist_bench: the two held cases of ``tests/cases/bist_faults.txt``.
+   * - R5.8
+     - An X on Q makes pass X and stops the capture of the first failing address.
+     - minor
+     - The compare sends an unknown match to the failure branch, so an unknown
+       bit counts as a failure.
+     - Row bist_bench: the three unknown cases of ``tests/cases/bist_faults.txt``.

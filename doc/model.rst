@@ -165,10 +165,10 @@ set names its writer and corner in its first line.
 Results
 -------
 
-The figures below are those of ``signoff sim signoff/sram16x16.toml model --corner
-CORNER -j 2``, one corner at a time, on the netlists of 2026-12-25 10:12 UTC, and
-the parameter sets in ``rtl/`` are copied from these runs. Times are in ns, and
-the last column is ``model_over_transistors_pct``.
+The figures below are the ``model`` bench's in the clean-clone CI run started
+2026-12-25 12:40 UTC (commit 780a1b0), and the parameter sets in ``rtl/`` are
+copied from its run folders. Each stage is given as the set holds it, rounded up
+to 1 ps. Times are in ns, and the last column is ``model_over_transistors_pct``.
 
 .. list-table::
    :header-rows: 1
@@ -183,83 +183,65 @@ the last column is ``model_over_transistors_pct``.
      - Transistors
      - Model over transistors (%)
    * - tt
-     - 0.1183
-     - 0.3602
-     - 0.6701
-     - 0.4111
-     - 0.2937
-     - 1.853
-     - 1.810
-     - 2.36
+     - 0.131
+     - 0.283
+     - 0.707
+     - 0.427
+     - 0.290
+     - 1.838
+     - 1.8245
+     - 0.74
    * - ss_cold
-     - 0.1753
-     - 0.5838
-     - 1.0457
-     - 0.6982
-     - 0.4857
-     - 2.989
-     - 2.888
-     - 3.49
+     - 0.193
+     - 0.444
+     - 1.102
+     - 0.718
+     - 0.484
+     - 2.941
+     - 2.9065
+     - 1.19
    * - ff_hot
-     - 0.0930
-     - 0.2687
-     - 0.4947
-     - 0.2954
-     - 0.2245
-     - 1.376
-     - 1.355
-     - 1.59
+     - 0.104
+     - 0.210
+     - 0.523
+     - 0.310
+     - 0.222
+     - 1.369
+     - 1.3651
+     - 0.29
    * - sf_cold
-     - 0.1483
-     - 0.4778
-     - 0.8208
-     - 0.5403
-     - 0.3753
-     - 2.363
-     - 2.311
-     - 2.24
+     - 0.163
+     - 0.353
+     - 0.856
+     - 0.557
+     - 0.378
+     - 2.307
+     - 2.2805
+     - 1.16
    * - fs_hot
-     - 0.1479
-     - 0.4629
-     - 0.8623
-     - 0.5204
-     - 0.3912
-     - 2.385
-     - 2.323
-     - 2.68
+     - 0.166
+     - 0.362
+     - 0.919
+     - 0.532
+     - 0.394
+     - 2.373
+     - 2.3438
+     - 1.25
 
-The model is 1.6% to 3.5% slower than the transistors at every corner. The earlier
-bench, whose control and timing decks each ran alone on their own header and
-drove the next block with straight ramps, gave a model 2.4% to 3.2% faster than
-the transistors in the clean-clone CI run. The bench took 94 s to 135 s of CPU a
-corner, about half of it in the whole-macro read.
+The model is 0.29% (ff_hot) to 1.25% (fs_hot) slower than the transistors at
+every corner. The earlier bench, whose control and timing decks each ran alone on
+their own header and drove the next block with straight ramps, gave a model 2.4%
+to 3.2% faster than the transistors in the clean-clone CI run of 2026-12-25 03:56
+UTC. The bench took 65 s to 81 s of CPU in the simulators a corner, about half of
+it in the whole-macro read.
 
-A delay cell added between the SAEN gate and the SAE driver (the planted fault
-``tests/faults/se_timing_slip.patch``) moves the model and the transistors
-together, so model_access still passes and the fault is caught by the macro's
-read_access at ss_cold. The model and transistor columns below come from the
-earlier model bench on a patched copy of the design before the sense amplifier's
-last change, and the macro bench's access from the faults of the clean-clone CI run
-started 2026-12-25 03:56 UTC:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model, with the fault
-     - Transistors, with the fault
-     - Error (%)
-     - Macro bench access
-   * - tt
-     - 2.339
-     - 2.382
-     - 1.8
-     -
-   * - ss_cold
-     - 3.634
-     - 3.727
-     - 2.5
-     - 3.678, over the 3.5 ns limit
+A delay cell added between the SAE gate's inv_4 and the SAE driver (the planted
+fault ``tests/faults/se_timing_slip.patch``) moves the model and the transistors
+together, so model_access still passes. The fault is caught by the slice's own
+row slice_read_access (nominal process, at most 3.2 ns, which keeps 0.3 ns of the
+specification's 3.5 ns for the wire that drawing the periphery adds). In the
+faults of the CI run the slice read in 3.509 ns at ss_cold with the fault, against
+2.940 ns without it.
 
 The tests of the bench's measurement code run with
 ``python3 -m unittest discover -s tests/model``.

@@ -21,7 +21,7 @@ SOURCES = {
     "bist_flow": "controller through the OpenROAD flow",
     "bist_macro": "controller (Icarus) on the whole macro",
     "snm": "cell, schematic",
-    "sa_offset": "sense amplifier, schematic",
+    "sa_offset": "sense amplifier, extracted",
 }
 DEFAULT_SOURCE = "transistors, column extracted"
 
