@@ -1345,4 +1345,6 @@ Co-simulation run time
    with pass. Cutting 16.5 ns of idle reset time saved 48 s of CPU, about 3 s a ns.
    The ten accesses and two drain cycles of March C- on one word, which must be
    simulated at 100 MHz with the 50 ps step, then cost about 40 s each, so a run
-   cannot come near 4 minutes with what the bench must show.
+   cannot come near 4 minutes with what the bench must show. In the clean-clone
+   CI run started 2026-12-25 12:40 UTC, with the other changes to the macro deck
+   in, a run took 6.3 to 6.6 minutes of wall time a corner, 31 core-minutes in all.
