@@ -165,6 +165,16 @@ REPLAY_LEAD = 0.2e-9
 ARRAY_TAIL = 0.8e-9
 
 
+def word_line_edges(deck, time, wlen_wave, far_wave, wlon_wave, half, after=None):
+    """WLEN's rise and word line 9's rise at its far end, which must come before WLON falls."""
+    wlen = crossing(time, wlen_wave, half, "rise", after=after)
+    far_end = crossing(time, far_wave, half, "rise", after=wlen)
+    wlon = crossing(time, wlon_wave, half, "fall", after=wlen)
+    if wlon < far_end:
+        raise MeasureError(f"{deck}: WLON fell before word line 9 reached its far end")
+    return wlen, far_end
+
+
 def periphery_block(env, swing):
     (path,) = simulate(env, "periphery.sp", ["periphery.txt"])
     nodes = ["wlen", "wlon", "pre_n", "xtiming.saen", "xtiming.lei", "wl9_c15", "sae_c15"]
@@ -174,11 +184,7 @@ def periphery_block(env, swing):
     half = swing / 2
 
     clock = crossing(time, table["v(clk)"], half, "rise")
-    wlen = crossing(time, wave["wlen"], half, "rise", after=clock)
-    far_end = crossing(time, wave["wl9_c15"], half, "rise", after=wlen)
-    wlon = crossing(time, wave["wlon"], half, "fall", after=wlen)
-    if wlon < far_end:
-        raise MeasureError("slice: WLON fell before word line 9 reached its far end")
+    wlen, far_end = word_line_edges("slice", time, wave["wlen"], wave["wl9_c15"], wave["wlon"], half, after=clock)
     saen = crossing(time, wave["xtiming.saen"], half, "fall", after=far_end)
     sae = crossing(time, wave["sae_c15"], half, "rise", after=saen)
     le_open = crossing(time, wave["xtiming.lei"], half, "rise", after=far_end)
@@ -203,11 +209,8 @@ def array_block(env, swing):
     # word line 9 must reach its far end before WLON turns it off
     drivers = read_table(paths[0], ["v(wlen)", "v(wl9_c15)", "v(wlon)", "v(saen)", "v(sae_c15)"])
     time = drivers["time"]
-    wlen = crossing(time, drivers["v(wlen)"], half, "rise")
-    far_end = crossing(time, drivers["v(wl9_c15)"], half, "rise", after=wlen)
-    wlon = crossing(time, drivers["v(wlon)"], half, "fall", after=wlen)
-    if wlon < far_end:
-        raise MeasureError("WLON fell before word line 9 reached its far end")
+    wlen, far_end = word_line_edges("array", time, drivers["v(wlen)"], drivers["v(wl9_c15)"], drivers["v(wlon)"],
+                                    half)
     saen = crossing(time, drivers["v(saen)"], half, "fall", after=wlen)
     sae = crossing(time, drivers["v(sae_c15)"], half, "rise", after=saen)
 
