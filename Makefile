@@ -7,7 +7,7 @@ NETLISTS := $(BLOCKS:%=build/%.spice)
 # blocks of kit cells, typed out from a device list; the analog leaves are drawn
 TYPED_BLOCKS := sram_decoder sram_se_timing sram_ctrl
 CONFIG := signoff/sram16x16.toml
-CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot ss_hot
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COLUMN_BLOCKS := sram_bitcell sram_precharge sram_write_driver sram_sense_amp sram_out_latch

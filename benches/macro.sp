@@ -1,7 +1,8 @@
 * whole macro: eight cycles on words 0 and 15
 * Write C35A to word 0 and 3CA5 to word 15, read both, write them swapped and read
 * them back in the other order. Q starts at 3CA5, so every read moves every Q bit and
-* access is the last bit of each read.
+* access is the last bit of each read. The second pair of writes flips every cell of
+* both words.
 
 .include spice/sram_column.spice
 .include spice/sram16x16.spice
@@ -87,9 +88,25 @@ end
 let access_ns = 1e9 * access
 let vddp_droop_pct = 100 * (1 - vddp_min / v(vsup)[0])
 
+* write flips at 42 ns (word 0) and 52 ns (word 15), where every bit changes, from
+* the word line at each column to that cell's storage-node crossing
+let flip = 0
+foreach row 0 15
+  let start = (42 + 10 * $row / 15) * 1e-9
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set word_line = xmacro.wl{$row}_c{$column}
+    set cell = xmacro.xcolumn{$column}.xcell{$row}
+    meas tran wl_rise when v($word_line)=$&vhalf rise=1 td=$&start
+    meas tran cell_cross when v({$cell}_q)=v({$cell}_qb) cross=1 td=$&start
+    let cell_flip = cell_cross - wl_rise
+    let flip = flip * (flip ge cell_flip) + cell_flip * (flip lt cell_flip)
+  end
+end
+let flip_ns = 1e9 * flip
+
 * supply power over every cycle
 meas tran supply_current avg i(vsupply) from=2n to=82n
 let power_uw = -1e6 * supply_current * v(vsup)[0]
-print bits_correct access_ns vddp_droop_pct power_uw
+print bits_correct access_ns vddp_droop_pct power_uw flip_ns
 .endc
 .end

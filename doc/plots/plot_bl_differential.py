@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot", "ss_hot"]
 LIMIT_MV = 150
 MINIMUM_MV = 40
 

@@ -11,7 +11,7 @@ import tomllib
 
 CONFIG = "signoff/sram16x16.toml"
 OUTPUT = "doc/datasheet_rows.rst"
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot", "ss_hot"]
 
 # bench of each figure and what it simulates
 SOURCES = {
