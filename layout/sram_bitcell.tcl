@@ -46,7 +46,7 @@ proc draw_sram_bitcell {} {
     bitcell_pair nsd 1.48 [expr {$h - 0.15}] 1.82 $top
 
     # draw the access gate with its word-line pad on the cell edge
-    bitcell_pair poly 0.19 0.22 0.70 1.72
+    bitcell_pair poly 0.19 0.37 0.70 1.57
     bitcell_pair poly 0.00 [expr {$mid - 0.15}] 0.30 [expr {$mid + 0.15}]
 
     # draw the QB gate (PD1, PU1) and reach over PU2 to its contact

@@ -15,7 +15,7 @@ set column_width 3.0
 set column_rails [dict create \
     sram_array        {} \
     sram_precharge    {{VSS 2.20} {VDDP 6.20}} \
-    sram_write_driver {{VSS 1.30} {DL 4.99} {VDDP 6.70}} \
+    sram_write_driver {{VSS 1.30} {DL 5.99} {VDDP 7.70}} \
     sram_sense_amp    {{VSS 0.60} {VDD 3.145} {VSS 5.865} {VSS 17.20} {VDD 37.27}} \
     sram_out_latch    {{VSS 0.65} {VDD 3.63}}]
 
@@ -108,7 +108,7 @@ foreach bottom [lrange $bottoms 1 end] {
 # driver's DL rail instead of running on over the array.
 set column_top $column_top_xarray
 set column_bottom [lindex $bottoms end]
-set dl_top [expr {[dict get $origins sram_write_driver] + 4.99 + 0.15}]
+set dl_top [expr {[dict get $origins sram_write_driver] + 5.99 + 0.15}]
 foreach strap $column_straps {
     lassign $strap net left right
     set top [expr {$net eq "DL" ? $dl_top : $column_top}]
@@ -148,7 +148,7 @@ for {set row 0} {$row < 16} {incr row} {
 }
 column_label PRE_N metal3 1.50 [expr {[dict get $origins sram_precharge] + 7.25}]
 column_label WE metal3 1.50 [expr {[dict get $origins sram_write_driver] + 3.15}]
-column_label DL metal4 1.50 [expr {[dict get $origins sram_write_driver] + 4.99}]
+column_label DL metal4 1.50 [expr {[dict get $origins sram_write_driver] + 5.99}]
 column_label SAE metal3 1.50 [expr {[dict get $origins sram_sense_amp] + $sense_sae}]
 column_label LE metal3 1.50 [expr {[dict get $origins sram_out_latch] + 7.16}]
 column_label Q metal2 2.50 [expr {[dict get $origins sram_out_latch] + 0.50}]

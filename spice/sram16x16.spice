@@ -309,37 +309,37 @@ rw_WL15_c15 WL15_c14 WL15_c15 1.5
 
 * dummy-row wire, a real row's
 rw_DWL_c0 DWL DWL_c0 1.5
-cw_DWL_c0 DWL_c0 VSS 1.647f
+cw_DWL_c0 DWL_c0 VSS 1.536f
 rw_DWL_c1 DWL_c0 DWL_c1 1.5
-cw_DWL_c1 DWL_c1 VSS 1.647f
+cw_DWL_c1 DWL_c1 VSS 1.536f
 rw_DWL_c2 DWL_c1 DWL_c2 1.5
-cw_DWL_c2 DWL_c2 VSS 1.647f
+cw_DWL_c2 DWL_c2 VSS 1.536f
 rw_DWL_c3 DWL_c2 DWL_c3 1.5
-cw_DWL_c3 DWL_c3 VSS 1.647f
+cw_DWL_c3 DWL_c3 VSS 1.536f
 rw_DWL_c4 DWL_c3 DWL_c4 1.5
-cw_DWL_c4 DWL_c4 VSS 1.647f
+cw_DWL_c4 DWL_c4 VSS 1.536f
 rw_DWL_c5 DWL_c4 DWL_c5 1.5
-cw_DWL_c5 DWL_c5 VSS 1.647f
+cw_DWL_c5 DWL_c5 VSS 1.536f
 rw_DWL_c6 DWL_c5 DWL_c6 1.5
-cw_DWL_c6 DWL_c6 VSS 1.647f
+cw_DWL_c6 DWL_c6 VSS 1.536f
 rw_DWL_c7 DWL_c6 DWL_c7 1.5
-cw_DWL_c7 DWL_c7 VSS 1.647f
+cw_DWL_c7 DWL_c7 VSS 1.536f
 rw_DWL_c8 DWL_c7 DWL_c8 1.5
-cw_DWL_c8 DWL_c8 VSS 1.647f
+cw_DWL_c8 DWL_c8 VSS 1.536f
 rw_DWL_c9 DWL_c8 DWL_c9 1.5
-cw_DWL_c9 DWL_c9 VSS 1.647f
+cw_DWL_c9 DWL_c9 VSS 1.536f
 rw_DWL_c10 DWL_c9 DWL_c10 1.5
-cw_DWL_c10 DWL_c10 VSS 1.647f
+cw_DWL_c10 DWL_c10 VSS 1.536f
 rw_DWL_c11 DWL_c10 DWL_c11 1.5
-cw_DWL_c11 DWL_c11 VSS 1.647f
+cw_DWL_c11 DWL_c11 VSS 1.536f
 rw_DWL_c12 DWL_c11 DWL_c12 1.5
-cw_DWL_c12 DWL_c12 VSS 1.647f
+cw_DWL_c12 DWL_c12 VSS 1.536f
 rw_DWL_c13 DWL_c12 DWL_c13 1.5
-cw_DWL_c13 DWL_c13 VSS 1.647f
+cw_DWL_c13 DWL_c13 VSS 1.536f
 rw_DWL_c14 DWL_c13 DWL_c14 1.5
-cw_DWL_c14 DWL_c14 VSS 1.647f
+cw_DWL_c14 DWL_c14 VSS 1.536f
 rw_DWL_c15 DWL_c14 DWL_c15 1.5
-cw_DWL_c15 DWL_c15 VSS 1.647f
+cw_DWL_c15 DWL_c15 VSS 1.536f
 
 * control-line wire and far loads
 rw_PRE_N_c0 PRE_N PRE_N_c0 1.5

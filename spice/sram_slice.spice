@@ -36,567 +36,567 @@ xdummy_c15 VSS VDDP DWL_c15 VDD VSS sram_bitcell
 
 * word-line wire and far loads
 rw_WL0_c0 WL0 WL0_c0 1.5
-cw_WL0_c0 WL0_c0 VSS 1.647f
+cw_WL0_c0 WL0_c0 VSS 1.536f
 rw_WL0_c1 WL0_c0 WL0_c1 1.5
-cw_WL0_c1 WL0_c1 VSS 1.647f
+cw_WL0_c1 WL0_c1 VSS 1.536f
 rw_WL0_c2 WL0_c1 WL0_c2 1.5
-cw_WL0_c2 WL0_c2 VSS 1.647f
+cw_WL0_c2 WL0_c2 VSS 1.536f
 rw_WL0_c3 WL0_c2 WL0_c3 1.5
-cw_WL0_c3 WL0_c3 VSS 1.647f
+cw_WL0_c3 WL0_c3 VSS 1.536f
 rw_WL0_c4 WL0_c3 WL0_c4 1.5
-cw_WL0_c4 WL0_c4 VSS 1.647f
+cw_WL0_c4 WL0_c4 VSS 1.536f
 rw_WL0_c5 WL0_c4 WL0_c5 1.5
-cw_WL0_c5 WL0_c5 VSS 1.647f
+cw_WL0_c5 WL0_c5 VSS 1.536f
 rw_WL0_c6 WL0_c5 WL0_c6 1.5
-cw_WL0_c6 WL0_c6 VSS 1.647f
+cw_WL0_c6 WL0_c6 VSS 1.536f
 rw_WL0_c7 WL0_c6 WL0_c7 1.5
-cw_WL0_c7 WL0_c7 VSS 1.647f
+cw_WL0_c7 WL0_c7 VSS 1.536f
 rw_WL0_c8 WL0_c7 WL0_c8 1.5
-cw_WL0_c8 WL0_c8 VSS 1.647f
+cw_WL0_c8 WL0_c8 VSS 1.536f
 rw_WL0_c9 WL0_c8 WL0_c9 1.5
-cw_WL0_c9 WL0_c9 VSS 1.647f
+cw_WL0_c9 WL0_c9 VSS 1.536f
 rw_WL0_c10 WL0_c9 WL0_c10 1.5
-cw_WL0_c10 WL0_c10 VSS 1.647f
+cw_WL0_c10 WL0_c10 VSS 1.536f
 rw_WL0_c11 WL0_c10 WL0_c11 1.5
-cw_WL0_c11 WL0_c11 VSS 1.647f
+cw_WL0_c11 WL0_c11 VSS 1.536f
 rw_WL0_c12 WL0_c11 WL0_c12 1.5
-cw_WL0_c12 WL0_c12 VSS 1.647f
+cw_WL0_c12 WL0_c12 VSS 1.536f
 rw_WL0_c13 WL0_c12 WL0_c13 1.5
-cw_WL0_c13 WL0_c13 VSS 1.647f
+cw_WL0_c13 WL0_c13 VSS 1.536f
 rw_WL0_c14 WL0_c13 WL0_c14 1.5
-cw_WL0_c14 WL0_c14 VSS 1.647f
+cw_WL0_c14 WL0_c14 VSS 1.536f
 rw_WL0_c15 WL0_c14 WL0_c15 1.5
-xload_WL0_0 VDDP WL0_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL0_1 VDDP WL0_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL0_0 VDDP WL0_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL0_1 VDDP WL0_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL1_c0 WL1 WL1_c0 1.5
-cw_WL1_c0 WL1_c0 VSS 1.647f
+cw_WL1_c0 WL1_c0 VSS 1.536f
 rw_WL1_c1 WL1_c0 WL1_c1 1.5
-cw_WL1_c1 WL1_c1 VSS 1.647f
+cw_WL1_c1 WL1_c1 VSS 1.536f
 rw_WL1_c2 WL1_c1 WL1_c2 1.5
-cw_WL1_c2 WL1_c2 VSS 1.647f
+cw_WL1_c2 WL1_c2 VSS 1.536f
 rw_WL1_c3 WL1_c2 WL1_c3 1.5
-cw_WL1_c3 WL1_c3 VSS 1.647f
+cw_WL1_c3 WL1_c3 VSS 1.536f
 rw_WL1_c4 WL1_c3 WL1_c4 1.5
-cw_WL1_c4 WL1_c4 VSS 1.647f
+cw_WL1_c4 WL1_c4 VSS 1.536f
 rw_WL1_c5 WL1_c4 WL1_c5 1.5
-cw_WL1_c5 WL1_c5 VSS 1.647f
+cw_WL1_c5 WL1_c5 VSS 1.536f
 rw_WL1_c6 WL1_c5 WL1_c6 1.5
-cw_WL1_c6 WL1_c6 VSS 1.647f
+cw_WL1_c6 WL1_c6 VSS 1.536f
 rw_WL1_c7 WL1_c6 WL1_c7 1.5
-cw_WL1_c7 WL1_c7 VSS 1.647f
+cw_WL1_c7 WL1_c7 VSS 1.536f
 rw_WL1_c8 WL1_c7 WL1_c8 1.5
-cw_WL1_c8 WL1_c8 VSS 1.647f
+cw_WL1_c8 WL1_c8 VSS 1.536f
 rw_WL1_c9 WL1_c8 WL1_c9 1.5
-cw_WL1_c9 WL1_c9 VSS 1.647f
+cw_WL1_c9 WL1_c9 VSS 1.536f
 rw_WL1_c10 WL1_c9 WL1_c10 1.5
-cw_WL1_c10 WL1_c10 VSS 1.647f
+cw_WL1_c10 WL1_c10 VSS 1.536f
 rw_WL1_c11 WL1_c10 WL1_c11 1.5
-cw_WL1_c11 WL1_c11 VSS 1.647f
+cw_WL1_c11 WL1_c11 VSS 1.536f
 rw_WL1_c12 WL1_c11 WL1_c12 1.5
-cw_WL1_c12 WL1_c12 VSS 1.647f
+cw_WL1_c12 WL1_c12 VSS 1.536f
 rw_WL1_c13 WL1_c12 WL1_c13 1.5
-cw_WL1_c13 WL1_c13 VSS 1.647f
+cw_WL1_c13 WL1_c13 VSS 1.536f
 rw_WL1_c14 WL1_c13 WL1_c14 1.5
-cw_WL1_c14 WL1_c14 VSS 1.647f
+cw_WL1_c14 WL1_c14 VSS 1.536f
 rw_WL1_c15 WL1_c14 WL1_c15 1.5
-xload_WL1_0 VDDP WL1_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL1_1 VDDP WL1_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL1_0 VDDP WL1_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL1_1 VDDP WL1_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL2_c0 WL2 WL2_c0 1.5
-cw_WL2_c0 WL2_c0 VSS 1.647f
+cw_WL2_c0 WL2_c0 VSS 1.536f
 rw_WL2_c1 WL2_c0 WL2_c1 1.5
-cw_WL2_c1 WL2_c1 VSS 1.647f
+cw_WL2_c1 WL2_c1 VSS 1.536f
 rw_WL2_c2 WL2_c1 WL2_c2 1.5
-cw_WL2_c2 WL2_c2 VSS 1.647f
+cw_WL2_c2 WL2_c2 VSS 1.536f
 rw_WL2_c3 WL2_c2 WL2_c3 1.5
-cw_WL2_c3 WL2_c3 VSS 1.647f
+cw_WL2_c3 WL2_c3 VSS 1.536f
 rw_WL2_c4 WL2_c3 WL2_c4 1.5
-cw_WL2_c4 WL2_c4 VSS 1.647f
+cw_WL2_c4 WL2_c4 VSS 1.536f
 rw_WL2_c5 WL2_c4 WL2_c5 1.5
-cw_WL2_c5 WL2_c5 VSS 1.647f
+cw_WL2_c5 WL2_c5 VSS 1.536f
 rw_WL2_c6 WL2_c5 WL2_c6 1.5
-cw_WL2_c6 WL2_c6 VSS 1.647f
+cw_WL2_c6 WL2_c6 VSS 1.536f
 rw_WL2_c7 WL2_c6 WL2_c7 1.5
-cw_WL2_c7 WL2_c7 VSS 1.647f
+cw_WL2_c7 WL2_c7 VSS 1.536f
 rw_WL2_c8 WL2_c7 WL2_c8 1.5
-cw_WL2_c8 WL2_c8 VSS 1.647f
+cw_WL2_c8 WL2_c8 VSS 1.536f
 rw_WL2_c9 WL2_c8 WL2_c9 1.5
-cw_WL2_c9 WL2_c9 VSS 1.647f
+cw_WL2_c9 WL2_c9 VSS 1.536f
 rw_WL2_c10 WL2_c9 WL2_c10 1.5
-cw_WL2_c10 WL2_c10 VSS 1.647f
+cw_WL2_c10 WL2_c10 VSS 1.536f
 rw_WL2_c11 WL2_c10 WL2_c11 1.5
-cw_WL2_c11 WL2_c11 VSS 1.647f
+cw_WL2_c11 WL2_c11 VSS 1.536f
 rw_WL2_c12 WL2_c11 WL2_c12 1.5
-cw_WL2_c12 WL2_c12 VSS 1.647f
+cw_WL2_c12 WL2_c12 VSS 1.536f
 rw_WL2_c13 WL2_c12 WL2_c13 1.5
-cw_WL2_c13 WL2_c13 VSS 1.647f
+cw_WL2_c13 WL2_c13 VSS 1.536f
 rw_WL2_c14 WL2_c13 WL2_c14 1.5
-cw_WL2_c14 WL2_c14 VSS 1.647f
+cw_WL2_c14 WL2_c14 VSS 1.536f
 rw_WL2_c15 WL2_c14 WL2_c15 1.5
-xload_WL2_0 VDDP WL2_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL2_1 VDDP WL2_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL2_0 VDDP WL2_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL2_1 VDDP WL2_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL3_c0 WL3 WL3_c0 1.5
-cw_WL3_c0 WL3_c0 VSS 1.647f
+cw_WL3_c0 WL3_c0 VSS 1.536f
 rw_WL3_c1 WL3_c0 WL3_c1 1.5
-cw_WL3_c1 WL3_c1 VSS 1.647f
+cw_WL3_c1 WL3_c1 VSS 1.536f
 rw_WL3_c2 WL3_c1 WL3_c2 1.5
-cw_WL3_c2 WL3_c2 VSS 1.647f
+cw_WL3_c2 WL3_c2 VSS 1.536f
 rw_WL3_c3 WL3_c2 WL3_c3 1.5
-cw_WL3_c3 WL3_c3 VSS 1.647f
+cw_WL3_c3 WL3_c3 VSS 1.536f
 rw_WL3_c4 WL3_c3 WL3_c4 1.5
-cw_WL3_c4 WL3_c4 VSS 1.647f
+cw_WL3_c4 WL3_c4 VSS 1.536f
 rw_WL3_c5 WL3_c4 WL3_c5 1.5
-cw_WL3_c5 WL3_c5 VSS 1.647f
+cw_WL3_c5 WL3_c5 VSS 1.536f
 rw_WL3_c6 WL3_c5 WL3_c6 1.5
-cw_WL3_c6 WL3_c6 VSS 1.647f
+cw_WL3_c6 WL3_c6 VSS 1.536f
 rw_WL3_c7 WL3_c6 WL3_c7 1.5
-cw_WL3_c7 WL3_c7 VSS 1.647f
+cw_WL3_c7 WL3_c7 VSS 1.536f
 rw_WL3_c8 WL3_c7 WL3_c8 1.5
-cw_WL3_c8 WL3_c8 VSS 1.647f
+cw_WL3_c8 WL3_c8 VSS 1.536f
 rw_WL3_c9 WL3_c8 WL3_c9 1.5
-cw_WL3_c9 WL3_c9 VSS 1.647f
+cw_WL3_c9 WL3_c9 VSS 1.536f
 rw_WL3_c10 WL3_c9 WL3_c10 1.5
-cw_WL3_c10 WL3_c10 VSS 1.647f
+cw_WL3_c10 WL3_c10 VSS 1.536f
 rw_WL3_c11 WL3_c10 WL3_c11 1.5
-cw_WL3_c11 WL3_c11 VSS 1.647f
+cw_WL3_c11 WL3_c11 VSS 1.536f
 rw_WL3_c12 WL3_c11 WL3_c12 1.5
-cw_WL3_c12 WL3_c12 VSS 1.647f
+cw_WL3_c12 WL3_c12 VSS 1.536f
 rw_WL3_c13 WL3_c12 WL3_c13 1.5
-cw_WL3_c13 WL3_c13 VSS 1.647f
+cw_WL3_c13 WL3_c13 VSS 1.536f
 rw_WL3_c14 WL3_c13 WL3_c14 1.5
-cw_WL3_c14 WL3_c14 VSS 1.647f
+cw_WL3_c14 WL3_c14 VSS 1.536f
 rw_WL3_c15 WL3_c14 WL3_c15 1.5
-xload_WL3_0 VDDP WL3_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL3_1 VDDP WL3_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL3_0 VDDP WL3_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL3_1 VDDP WL3_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL4_c0 WL4 WL4_c0 1.5
-cw_WL4_c0 WL4_c0 VSS 1.647f
+cw_WL4_c0 WL4_c0 VSS 1.536f
 rw_WL4_c1 WL4_c0 WL4_c1 1.5
-cw_WL4_c1 WL4_c1 VSS 1.647f
+cw_WL4_c1 WL4_c1 VSS 1.536f
 rw_WL4_c2 WL4_c1 WL4_c2 1.5
-cw_WL4_c2 WL4_c2 VSS 1.647f
+cw_WL4_c2 WL4_c2 VSS 1.536f
 rw_WL4_c3 WL4_c2 WL4_c3 1.5
-cw_WL4_c3 WL4_c3 VSS 1.647f
+cw_WL4_c3 WL4_c3 VSS 1.536f
 rw_WL4_c4 WL4_c3 WL4_c4 1.5
-cw_WL4_c4 WL4_c4 VSS 1.647f
+cw_WL4_c4 WL4_c4 VSS 1.536f
 rw_WL4_c5 WL4_c4 WL4_c5 1.5
-cw_WL4_c5 WL4_c5 VSS 1.647f
+cw_WL4_c5 WL4_c5 VSS 1.536f
 rw_WL4_c6 WL4_c5 WL4_c6 1.5
-cw_WL4_c6 WL4_c6 VSS 1.647f
+cw_WL4_c6 WL4_c6 VSS 1.536f
 rw_WL4_c7 WL4_c6 WL4_c7 1.5
-cw_WL4_c7 WL4_c7 VSS 1.647f
+cw_WL4_c7 WL4_c7 VSS 1.536f
 rw_WL4_c8 WL4_c7 WL4_c8 1.5
-cw_WL4_c8 WL4_c8 VSS 1.647f
+cw_WL4_c8 WL4_c8 VSS 1.536f
 rw_WL4_c9 WL4_c8 WL4_c9 1.5
-cw_WL4_c9 WL4_c9 VSS 1.647f
+cw_WL4_c9 WL4_c9 VSS 1.536f
 rw_WL4_c10 WL4_c9 WL4_c10 1.5
-cw_WL4_c10 WL4_c10 VSS 1.647f
+cw_WL4_c10 WL4_c10 VSS 1.536f
 rw_WL4_c11 WL4_c10 WL4_c11 1.5
-cw_WL4_c11 WL4_c11 VSS 1.647f
+cw_WL4_c11 WL4_c11 VSS 1.536f
 rw_WL4_c12 WL4_c11 WL4_c12 1.5
-cw_WL4_c12 WL4_c12 VSS 1.647f
+cw_WL4_c12 WL4_c12 VSS 1.536f
 rw_WL4_c13 WL4_c12 WL4_c13 1.5
-cw_WL4_c13 WL4_c13 VSS 1.647f
+cw_WL4_c13 WL4_c13 VSS 1.536f
 rw_WL4_c14 WL4_c13 WL4_c14 1.5
-cw_WL4_c14 WL4_c14 VSS 1.647f
+cw_WL4_c14 WL4_c14 VSS 1.536f
 rw_WL4_c15 WL4_c14 WL4_c15 1.5
-xload_WL4_0 VDDP WL4_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL4_1 VDDP WL4_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL4_0 VDDP WL4_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL4_1 VDDP WL4_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL5_c0 WL5 WL5_c0 1.5
-cw_WL5_c0 WL5_c0 VSS 1.647f
+cw_WL5_c0 WL5_c0 VSS 1.536f
 rw_WL5_c1 WL5_c0 WL5_c1 1.5
-cw_WL5_c1 WL5_c1 VSS 1.647f
+cw_WL5_c1 WL5_c1 VSS 1.536f
 rw_WL5_c2 WL5_c1 WL5_c2 1.5
-cw_WL5_c2 WL5_c2 VSS 1.647f
+cw_WL5_c2 WL5_c2 VSS 1.536f
 rw_WL5_c3 WL5_c2 WL5_c3 1.5
-cw_WL5_c3 WL5_c3 VSS 1.647f
+cw_WL5_c3 WL5_c3 VSS 1.536f
 rw_WL5_c4 WL5_c3 WL5_c4 1.5
-cw_WL5_c4 WL5_c4 VSS 1.647f
+cw_WL5_c4 WL5_c4 VSS 1.536f
 rw_WL5_c5 WL5_c4 WL5_c5 1.5
-cw_WL5_c5 WL5_c5 VSS 1.647f
+cw_WL5_c5 WL5_c5 VSS 1.536f
 rw_WL5_c6 WL5_c5 WL5_c6 1.5
-cw_WL5_c6 WL5_c6 VSS 1.647f
+cw_WL5_c6 WL5_c6 VSS 1.536f
 rw_WL5_c7 WL5_c6 WL5_c7 1.5
-cw_WL5_c7 WL5_c7 VSS 1.647f
+cw_WL5_c7 WL5_c7 VSS 1.536f
 rw_WL5_c8 WL5_c7 WL5_c8 1.5
-cw_WL5_c8 WL5_c8 VSS 1.647f
+cw_WL5_c8 WL5_c8 VSS 1.536f
 rw_WL5_c9 WL5_c8 WL5_c9 1.5
-cw_WL5_c9 WL5_c9 VSS 1.647f
+cw_WL5_c9 WL5_c9 VSS 1.536f
 rw_WL5_c10 WL5_c9 WL5_c10 1.5
-cw_WL5_c10 WL5_c10 VSS 1.647f
+cw_WL5_c10 WL5_c10 VSS 1.536f
 rw_WL5_c11 WL5_c10 WL5_c11 1.5
-cw_WL5_c11 WL5_c11 VSS 1.647f
+cw_WL5_c11 WL5_c11 VSS 1.536f
 rw_WL5_c12 WL5_c11 WL5_c12 1.5
-cw_WL5_c12 WL5_c12 VSS 1.647f
+cw_WL5_c12 WL5_c12 VSS 1.536f
 rw_WL5_c13 WL5_c12 WL5_c13 1.5
-cw_WL5_c13 WL5_c13 VSS 1.647f
+cw_WL5_c13 WL5_c13 VSS 1.536f
 rw_WL5_c14 WL5_c13 WL5_c14 1.5
-cw_WL5_c14 WL5_c14 VSS 1.647f
+cw_WL5_c14 WL5_c14 VSS 1.536f
 rw_WL5_c15 WL5_c14 WL5_c15 1.5
-xload_WL5_0 VDDP WL5_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL5_1 VDDP WL5_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL5_0 VDDP WL5_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL5_1 VDDP WL5_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL6_c0 WL6 WL6_c0 1.5
-cw_WL6_c0 WL6_c0 VSS 1.647f
+cw_WL6_c0 WL6_c0 VSS 1.536f
 rw_WL6_c1 WL6_c0 WL6_c1 1.5
-cw_WL6_c1 WL6_c1 VSS 1.647f
+cw_WL6_c1 WL6_c1 VSS 1.536f
 rw_WL6_c2 WL6_c1 WL6_c2 1.5
-cw_WL6_c2 WL6_c2 VSS 1.647f
+cw_WL6_c2 WL6_c2 VSS 1.536f
 rw_WL6_c3 WL6_c2 WL6_c3 1.5
-cw_WL6_c3 WL6_c3 VSS 1.647f
+cw_WL6_c3 WL6_c3 VSS 1.536f
 rw_WL6_c4 WL6_c3 WL6_c4 1.5
-cw_WL6_c4 WL6_c4 VSS 1.647f
+cw_WL6_c4 WL6_c4 VSS 1.536f
 rw_WL6_c5 WL6_c4 WL6_c5 1.5
-cw_WL6_c5 WL6_c5 VSS 1.647f
+cw_WL6_c5 WL6_c5 VSS 1.536f
 rw_WL6_c6 WL6_c5 WL6_c6 1.5
-cw_WL6_c6 WL6_c6 VSS 1.647f
+cw_WL6_c6 WL6_c6 VSS 1.536f
 rw_WL6_c7 WL6_c6 WL6_c7 1.5
-cw_WL6_c7 WL6_c7 VSS 1.647f
+cw_WL6_c7 WL6_c7 VSS 1.536f
 rw_WL6_c8 WL6_c7 WL6_c8 1.5
-cw_WL6_c8 WL6_c8 VSS 1.647f
+cw_WL6_c8 WL6_c8 VSS 1.536f
 rw_WL6_c9 WL6_c8 WL6_c9 1.5
-cw_WL6_c9 WL6_c9 VSS 1.647f
+cw_WL6_c9 WL6_c9 VSS 1.536f
 rw_WL6_c10 WL6_c9 WL6_c10 1.5
-cw_WL6_c10 WL6_c10 VSS 1.647f
+cw_WL6_c10 WL6_c10 VSS 1.536f
 rw_WL6_c11 WL6_c10 WL6_c11 1.5
-cw_WL6_c11 WL6_c11 VSS 1.647f
+cw_WL6_c11 WL6_c11 VSS 1.536f
 rw_WL6_c12 WL6_c11 WL6_c12 1.5
-cw_WL6_c12 WL6_c12 VSS 1.647f
+cw_WL6_c12 WL6_c12 VSS 1.536f
 rw_WL6_c13 WL6_c12 WL6_c13 1.5
-cw_WL6_c13 WL6_c13 VSS 1.647f
+cw_WL6_c13 WL6_c13 VSS 1.536f
 rw_WL6_c14 WL6_c13 WL6_c14 1.5
-cw_WL6_c14 WL6_c14 VSS 1.647f
+cw_WL6_c14 WL6_c14 VSS 1.536f
 rw_WL6_c15 WL6_c14 WL6_c15 1.5
-xload_WL6_0 VDDP WL6_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL6_1 VDDP WL6_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL6_0 VDDP WL6_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL6_1 VDDP WL6_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL7_c0 WL7 WL7_c0 1.5
-cw_WL7_c0 WL7_c0 VSS 1.647f
+cw_WL7_c0 WL7_c0 VSS 1.536f
 rw_WL7_c1 WL7_c0 WL7_c1 1.5
-cw_WL7_c1 WL7_c1 VSS 1.647f
+cw_WL7_c1 WL7_c1 VSS 1.536f
 rw_WL7_c2 WL7_c1 WL7_c2 1.5
-cw_WL7_c2 WL7_c2 VSS 1.647f
+cw_WL7_c2 WL7_c2 VSS 1.536f
 rw_WL7_c3 WL7_c2 WL7_c3 1.5
-cw_WL7_c3 WL7_c3 VSS 1.647f
+cw_WL7_c3 WL7_c3 VSS 1.536f
 rw_WL7_c4 WL7_c3 WL7_c4 1.5
-cw_WL7_c4 WL7_c4 VSS 1.647f
+cw_WL7_c4 WL7_c4 VSS 1.536f
 rw_WL7_c5 WL7_c4 WL7_c5 1.5
-cw_WL7_c5 WL7_c5 VSS 1.647f
+cw_WL7_c5 WL7_c5 VSS 1.536f
 rw_WL7_c6 WL7_c5 WL7_c6 1.5
-cw_WL7_c6 WL7_c6 VSS 1.647f
+cw_WL7_c6 WL7_c6 VSS 1.536f
 rw_WL7_c7 WL7_c6 WL7_c7 1.5
-cw_WL7_c7 WL7_c7 VSS 1.647f
+cw_WL7_c7 WL7_c7 VSS 1.536f
 rw_WL7_c8 WL7_c7 WL7_c8 1.5
-cw_WL7_c8 WL7_c8 VSS 1.647f
+cw_WL7_c8 WL7_c8 VSS 1.536f
 rw_WL7_c9 WL7_c8 WL7_c9 1.5
-cw_WL7_c9 WL7_c9 VSS 1.647f
+cw_WL7_c9 WL7_c9 VSS 1.536f
 rw_WL7_c10 WL7_c9 WL7_c10 1.5
-cw_WL7_c10 WL7_c10 VSS 1.647f
+cw_WL7_c10 WL7_c10 VSS 1.536f
 rw_WL7_c11 WL7_c10 WL7_c11 1.5
-cw_WL7_c11 WL7_c11 VSS 1.647f
+cw_WL7_c11 WL7_c11 VSS 1.536f
 rw_WL7_c12 WL7_c11 WL7_c12 1.5
-cw_WL7_c12 WL7_c12 VSS 1.647f
+cw_WL7_c12 WL7_c12 VSS 1.536f
 rw_WL7_c13 WL7_c12 WL7_c13 1.5
-cw_WL7_c13 WL7_c13 VSS 1.647f
+cw_WL7_c13 WL7_c13 VSS 1.536f
 rw_WL7_c14 WL7_c13 WL7_c14 1.5
-cw_WL7_c14 WL7_c14 VSS 1.647f
+cw_WL7_c14 WL7_c14 VSS 1.536f
 rw_WL7_c15 WL7_c14 WL7_c15 1.5
-xload_WL7_0 VDDP WL7_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL7_1 VDDP WL7_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL7_0 VDDP WL7_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL7_1 VDDP WL7_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL8_c0 WL8 WL8_c0 1.5
-cw_WL8_c0 WL8_c0 VSS 1.647f
+cw_WL8_c0 WL8_c0 VSS 1.536f
 rw_WL8_c1 WL8_c0 WL8_c1 1.5
-cw_WL8_c1 WL8_c1 VSS 1.647f
+cw_WL8_c1 WL8_c1 VSS 1.536f
 rw_WL8_c2 WL8_c1 WL8_c2 1.5
-cw_WL8_c2 WL8_c2 VSS 1.647f
+cw_WL8_c2 WL8_c2 VSS 1.536f
 rw_WL8_c3 WL8_c2 WL8_c3 1.5
-cw_WL8_c3 WL8_c3 VSS 1.647f
+cw_WL8_c3 WL8_c3 VSS 1.536f
 rw_WL8_c4 WL8_c3 WL8_c4 1.5
-cw_WL8_c4 WL8_c4 VSS 1.647f
+cw_WL8_c4 WL8_c4 VSS 1.536f
 rw_WL8_c5 WL8_c4 WL8_c5 1.5
-cw_WL8_c5 WL8_c5 VSS 1.647f
+cw_WL8_c5 WL8_c5 VSS 1.536f
 rw_WL8_c6 WL8_c5 WL8_c6 1.5
-cw_WL8_c6 WL8_c6 VSS 1.647f
+cw_WL8_c6 WL8_c6 VSS 1.536f
 rw_WL8_c7 WL8_c6 WL8_c7 1.5
-cw_WL8_c7 WL8_c7 VSS 1.647f
+cw_WL8_c7 WL8_c7 VSS 1.536f
 rw_WL8_c8 WL8_c7 WL8_c8 1.5
-cw_WL8_c8 WL8_c8 VSS 1.647f
+cw_WL8_c8 WL8_c8 VSS 1.536f
 rw_WL8_c9 WL8_c8 WL8_c9 1.5
-cw_WL8_c9 WL8_c9 VSS 1.647f
+cw_WL8_c9 WL8_c9 VSS 1.536f
 rw_WL8_c10 WL8_c9 WL8_c10 1.5
-cw_WL8_c10 WL8_c10 VSS 1.647f
+cw_WL8_c10 WL8_c10 VSS 1.536f
 rw_WL8_c11 WL8_c10 WL8_c11 1.5
-cw_WL8_c11 WL8_c11 VSS 1.647f
+cw_WL8_c11 WL8_c11 VSS 1.536f
 rw_WL8_c12 WL8_c11 WL8_c12 1.5
-cw_WL8_c12 WL8_c12 VSS 1.647f
+cw_WL8_c12 WL8_c12 VSS 1.536f
 rw_WL8_c13 WL8_c12 WL8_c13 1.5
-cw_WL8_c13 WL8_c13 VSS 1.647f
+cw_WL8_c13 WL8_c13 VSS 1.536f
 rw_WL8_c14 WL8_c13 WL8_c14 1.5
-cw_WL8_c14 WL8_c14 VSS 1.647f
+cw_WL8_c14 WL8_c14 VSS 1.536f
 rw_WL8_c15 WL8_c14 WL8_c15 1.5
-xload_WL8_0 VDDP WL8_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL8_1 VDDP WL8_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL8_0 VDDP WL8_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL8_1 VDDP WL8_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL9_c0 WL9 WL9_c0 1.5
-cw_WL9_c0 WL9_c0 VSS 1.647f
+cw_WL9_c0 WL9_c0 VSS 1.536f
 rw_WL9_c1 WL9_c0 WL9_c1 1.5
-cw_WL9_c1 WL9_c1 VSS 1.647f
+cw_WL9_c1 WL9_c1 VSS 1.536f
 rw_WL9_c2 WL9_c1 WL9_c2 1.5
-cw_WL9_c2 WL9_c2 VSS 1.647f
+cw_WL9_c2 WL9_c2 VSS 1.536f
 rw_WL9_c3 WL9_c2 WL9_c3 1.5
-cw_WL9_c3 WL9_c3 VSS 1.647f
+cw_WL9_c3 WL9_c3 VSS 1.536f
 rw_WL9_c4 WL9_c3 WL9_c4 1.5
-cw_WL9_c4 WL9_c4 VSS 1.647f
+cw_WL9_c4 WL9_c4 VSS 1.536f
 rw_WL9_c5 WL9_c4 WL9_c5 1.5
-cw_WL9_c5 WL9_c5 VSS 1.647f
+cw_WL9_c5 WL9_c5 VSS 1.536f
 rw_WL9_c6 WL9_c5 WL9_c6 1.5
-cw_WL9_c6 WL9_c6 VSS 1.647f
+cw_WL9_c6 WL9_c6 VSS 1.536f
 rw_WL9_c7 WL9_c6 WL9_c7 1.5
-cw_WL9_c7 WL9_c7 VSS 1.647f
+cw_WL9_c7 WL9_c7 VSS 1.536f
 rw_WL9_c8 WL9_c7 WL9_c8 1.5
-cw_WL9_c8 WL9_c8 VSS 1.647f
+cw_WL9_c8 WL9_c8 VSS 1.536f
 rw_WL9_c9 WL9_c8 WL9_c9 1.5
-cw_WL9_c9 WL9_c9 VSS 1.647f
+cw_WL9_c9 WL9_c9 VSS 1.536f
 rw_WL9_c10 WL9_c9 WL9_c10 1.5
-cw_WL9_c10 WL9_c10 VSS 1.647f
+cw_WL9_c10 WL9_c10 VSS 1.536f
 rw_WL9_c11 WL9_c10 WL9_c11 1.5
-cw_WL9_c11 WL9_c11 VSS 1.647f
+cw_WL9_c11 WL9_c11 VSS 1.536f
 rw_WL9_c12 WL9_c11 WL9_c12 1.5
-cw_WL9_c12 WL9_c12 VSS 1.647f
+cw_WL9_c12 WL9_c12 VSS 1.536f
 rw_WL9_c13 WL9_c12 WL9_c13 1.5
-cw_WL9_c13 WL9_c13 VSS 1.647f
+cw_WL9_c13 WL9_c13 VSS 1.536f
 rw_WL9_c14 WL9_c13 WL9_c14 1.5
-cw_WL9_c14 WL9_c14 VSS 1.647f
+cw_WL9_c14 WL9_c14 VSS 1.536f
 rw_WL9_c15 WL9_c14 WL9_c15 1.5
-xload_WL9_0 VDDP WL9_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL9_1 VDDP WL9_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL9_0 VDDP WL9_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL9_1 VDDP WL9_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL10_c0 WL10 WL10_c0 1.5
-cw_WL10_c0 WL10_c0 VSS 1.647f
+cw_WL10_c0 WL10_c0 VSS 1.536f
 rw_WL10_c1 WL10_c0 WL10_c1 1.5
-cw_WL10_c1 WL10_c1 VSS 1.647f
+cw_WL10_c1 WL10_c1 VSS 1.536f
 rw_WL10_c2 WL10_c1 WL10_c2 1.5
-cw_WL10_c2 WL10_c2 VSS 1.647f
+cw_WL10_c2 WL10_c2 VSS 1.536f
 rw_WL10_c3 WL10_c2 WL10_c3 1.5
-cw_WL10_c3 WL10_c3 VSS 1.647f
+cw_WL10_c3 WL10_c3 VSS 1.536f
 rw_WL10_c4 WL10_c3 WL10_c4 1.5
-cw_WL10_c4 WL10_c4 VSS 1.647f
+cw_WL10_c4 WL10_c4 VSS 1.536f
 rw_WL10_c5 WL10_c4 WL10_c5 1.5
-cw_WL10_c5 WL10_c5 VSS 1.647f
+cw_WL10_c5 WL10_c5 VSS 1.536f
 rw_WL10_c6 WL10_c5 WL10_c6 1.5
-cw_WL10_c6 WL10_c6 VSS 1.647f
+cw_WL10_c6 WL10_c6 VSS 1.536f
 rw_WL10_c7 WL10_c6 WL10_c7 1.5
-cw_WL10_c7 WL10_c7 VSS 1.647f
+cw_WL10_c7 WL10_c7 VSS 1.536f
 rw_WL10_c8 WL10_c7 WL10_c8 1.5
-cw_WL10_c8 WL10_c8 VSS 1.647f
+cw_WL10_c8 WL10_c8 VSS 1.536f
 rw_WL10_c9 WL10_c8 WL10_c9 1.5
-cw_WL10_c9 WL10_c9 VSS 1.647f
+cw_WL10_c9 WL10_c9 VSS 1.536f
 rw_WL10_c10 WL10_c9 WL10_c10 1.5
-cw_WL10_c10 WL10_c10 VSS 1.647f
+cw_WL10_c10 WL10_c10 VSS 1.536f
 rw_WL10_c11 WL10_c10 WL10_c11 1.5
-cw_WL10_c11 WL10_c11 VSS 1.647f
+cw_WL10_c11 WL10_c11 VSS 1.536f
 rw_WL10_c12 WL10_c11 WL10_c12 1.5
-cw_WL10_c12 WL10_c12 VSS 1.647f
+cw_WL10_c12 WL10_c12 VSS 1.536f
 rw_WL10_c13 WL10_c12 WL10_c13 1.5
-cw_WL10_c13 WL10_c13 VSS 1.647f
+cw_WL10_c13 WL10_c13 VSS 1.536f
 rw_WL10_c14 WL10_c13 WL10_c14 1.5
-cw_WL10_c14 WL10_c14 VSS 1.647f
+cw_WL10_c14 WL10_c14 VSS 1.536f
 rw_WL10_c15 WL10_c14 WL10_c15 1.5
-xload_WL10_0 VDDP WL10_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL10_1 VDDP WL10_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL10_0 VDDP WL10_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL10_1 VDDP WL10_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL11_c0 WL11 WL11_c0 1.5
-cw_WL11_c0 WL11_c0 VSS 1.647f
+cw_WL11_c0 WL11_c0 VSS 1.536f
 rw_WL11_c1 WL11_c0 WL11_c1 1.5
-cw_WL11_c1 WL11_c1 VSS 1.647f
+cw_WL11_c1 WL11_c1 VSS 1.536f
 rw_WL11_c2 WL11_c1 WL11_c2 1.5
-cw_WL11_c2 WL11_c2 VSS 1.647f
+cw_WL11_c2 WL11_c2 VSS 1.536f
 rw_WL11_c3 WL11_c2 WL11_c3 1.5
-cw_WL11_c3 WL11_c3 VSS 1.647f
+cw_WL11_c3 WL11_c3 VSS 1.536f
 rw_WL11_c4 WL11_c3 WL11_c4 1.5
-cw_WL11_c4 WL11_c4 VSS 1.647f
+cw_WL11_c4 WL11_c4 VSS 1.536f
 rw_WL11_c5 WL11_c4 WL11_c5 1.5
-cw_WL11_c5 WL11_c5 VSS 1.647f
+cw_WL11_c5 WL11_c5 VSS 1.536f
 rw_WL11_c6 WL11_c5 WL11_c6 1.5
-cw_WL11_c6 WL11_c6 VSS 1.647f
+cw_WL11_c6 WL11_c6 VSS 1.536f
 rw_WL11_c7 WL11_c6 WL11_c7 1.5
-cw_WL11_c7 WL11_c7 VSS 1.647f
+cw_WL11_c7 WL11_c7 VSS 1.536f
 rw_WL11_c8 WL11_c7 WL11_c8 1.5
-cw_WL11_c8 WL11_c8 VSS 1.647f
+cw_WL11_c8 WL11_c8 VSS 1.536f
 rw_WL11_c9 WL11_c8 WL11_c9 1.5
-cw_WL11_c9 WL11_c9 VSS 1.647f
+cw_WL11_c9 WL11_c9 VSS 1.536f
 rw_WL11_c10 WL11_c9 WL11_c10 1.5
-cw_WL11_c10 WL11_c10 VSS 1.647f
+cw_WL11_c10 WL11_c10 VSS 1.536f
 rw_WL11_c11 WL11_c10 WL11_c11 1.5
-cw_WL11_c11 WL11_c11 VSS 1.647f
+cw_WL11_c11 WL11_c11 VSS 1.536f
 rw_WL11_c12 WL11_c11 WL11_c12 1.5
-cw_WL11_c12 WL11_c12 VSS 1.647f
+cw_WL11_c12 WL11_c12 VSS 1.536f
 rw_WL11_c13 WL11_c12 WL11_c13 1.5
-cw_WL11_c13 WL11_c13 VSS 1.647f
+cw_WL11_c13 WL11_c13 VSS 1.536f
 rw_WL11_c14 WL11_c13 WL11_c14 1.5
-cw_WL11_c14 WL11_c14 VSS 1.647f
+cw_WL11_c14 WL11_c14 VSS 1.536f
 rw_WL11_c15 WL11_c14 WL11_c15 1.5
-xload_WL11_0 VDDP WL11_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL11_1 VDDP WL11_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL11_0 VDDP WL11_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL11_1 VDDP WL11_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL12_c0 WL12 WL12_c0 1.5
-cw_WL12_c0 WL12_c0 VSS 1.647f
+cw_WL12_c0 WL12_c0 VSS 1.536f
 rw_WL12_c1 WL12_c0 WL12_c1 1.5
-cw_WL12_c1 WL12_c1 VSS 1.647f
+cw_WL12_c1 WL12_c1 VSS 1.536f
 rw_WL12_c2 WL12_c1 WL12_c2 1.5
-cw_WL12_c2 WL12_c2 VSS 1.647f
+cw_WL12_c2 WL12_c2 VSS 1.536f
 rw_WL12_c3 WL12_c2 WL12_c3 1.5
-cw_WL12_c3 WL12_c3 VSS 1.647f
+cw_WL12_c3 WL12_c3 VSS 1.536f
 rw_WL12_c4 WL12_c3 WL12_c4 1.5
-cw_WL12_c4 WL12_c4 VSS 1.647f
+cw_WL12_c4 WL12_c4 VSS 1.536f
 rw_WL12_c5 WL12_c4 WL12_c5 1.5
-cw_WL12_c5 WL12_c5 VSS 1.647f
+cw_WL12_c5 WL12_c5 VSS 1.536f
 rw_WL12_c6 WL12_c5 WL12_c6 1.5
-cw_WL12_c6 WL12_c6 VSS 1.647f
+cw_WL12_c6 WL12_c6 VSS 1.536f
 rw_WL12_c7 WL12_c6 WL12_c7 1.5
-cw_WL12_c7 WL12_c7 VSS 1.647f
+cw_WL12_c7 WL12_c7 VSS 1.536f
 rw_WL12_c8 WL12_c7 WL12_c8 1.5
-cw_WL12_c8 WL12_c8 VSS 1.647f
+cw_WL12_c8 WL12_c8 VSS 1.536f
 rw_WL12_c9 WL12_c8 WL12_c9 1.5
-cw_WL12_c9 WL12_c9 VSS 1.647f
+cw_WL12_c9 WL12_c9 VSS 1.536f
 rw_WL12_c10 WL12_c9 WL12_c10 1.5
-cw_WL12_c10 WL12_c10 VSS 1.647f
+cw_WL12_c10 WL12_c10 VSS 1.536f
 rw_WL12_c11 WL12_c10 WL12_c11 1.5
-cw_WL12_c11 WL12_c11 VSS 1.647f
+cw_WL12_c11 WL12_c11 VSS 1.536f
 rw_WL12_c12 WL12_c11 WL12_c12 1.5
-cw_WL12_c12 WL12_c12 VSS 1.647f
+cw_WL12_c12 WL12_c12 VSS 1.536f
 rw_WL12_c13 WL12_c12 WL12_c13 1.5
-cw_WL12_c13 WL12_c13 VSS 1.647f
+cw_WL12_c13 WL12_c13 VSS 1.536f
 rw_WL12_c14 WL12_c13 WL12_c14 1.5
-cw_WL12_c14 WL12_c14 VSS 1.647f
+cw_WL12_c14 WL12_c14 VSS 1.536f
 rw_WL12_c15 WL12_c14 WL12_c15 1.5
-xload_WL12_0 VDDP WL12_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL12_1 VDDP WL12_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL12_0 VDDP WL12_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL12_1 VDDP WL12_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL13_c0 WL13 WL13_c0 1.5
-cw_WL13_c0 WL13_c0 VSS 1.647f
+cw_WL13_c0 WL13_c0 VSS 1.536f
 rw_WL13_c1 WL13_c0 WL13_c1 1.5
-cw_WL13_c1 WL13_c1 VSS 1.647f
+cw_WL13_c1 WL13_c1 VSS 1.536f
 rw_WL13_c2 WL13_c1 WL13_c2 1.5
-cw_WL13_c2 WL13_c2 VSS 1.647f
+cw_WL13_c2 WL13_c2 VSS 1.536f
 rw_WL13_c3 WL13_c2 WL13_c3 1.5
-cw_WL13_c3 WL13_c3 VSS 1.647f
+cw_WL13_c3 WL13_c3 VSS 1.536f
 rw_WL13_c4 WL13_c3 WL13_c4 1.5
-cw_WL13_c4 WL13_c4 VSS 1.647f
+cw_WL13_c4 WL13_c4 VSS 1.536f
 rw_WL13_c5 WL13_c4 WL13_c5 1.5
-cw_WL13_c5 WL13_c5 VSS 1.647f
+cw_WL13_c5 WL13_c5 VSS 1.536f
 rw_WL13_c6 WL13_c5 WL13_c6 1.5
-cw_WL13_c6 WL13_c6 VSS 1.647f
+cw_WL13_c6 WL13_c6 VSS 1.536f
 rw_WL13_c7 WL13_c6 WL13_c7 1.5
-cw_WL13_c7 WL13_c7 VSS 1.647f
+cw_WL13_c7 WL13_c7 VSS 1.536f
 rw_WL13_c8 WL13_c7 WL13_c8 1.5
-cw_WL13_c8 WL13_c8 VSS 1.647f
+cw_WL13_c8 WL13_c8 VSS 1.536f
 rw_WL13_c9 WL13_c8 WL13_c9 1.5
-cw_WL13_c9 WL13_c9 VSS 1.647f
+cw_WL13_c9 WL13_c9 VSS 1.536f
 rw_WL13_c10 WL13_c9 WL13_c10 1.5
-cw_WL13_c10 WL13_c10 VSS 1.647f
+cw_WL13_c10 WL13_c10 VSS 1.536f
 rw_WL13_c11 WL13_c10 WL13_c11 1.5
-cw_WL13_c11 WL13_c11 VSS 1.647f
+cw_WL13_c11 WL13_c11 VSS 1.536f
 rw_WL13_c12 WL13_c11 WL13_c12 1.5
-cw_WL13_c12 WL13_c12 VSS 1.647f
+cw_WL13_c12 WL13_c12 VSS 1.536f
 rw_WL13_c13 WL13_c12 WL13_c13 1.5
-cw_WL13_c13 WL13_c13 VSS 1.647f
+cw_WL13_c13 WL13_c13 VSS 1.536f
 rw_WL13_c14 WL13_c13 WL13_c14 1.5
-cw_WL13_c14 WL13_c14 VSS 1.647f
+cw_WL13_c14 WL13_c14 VSS 1.536f
 rw_WL13_c15 WL13_c14 WL13_c15 1.5
-xload_WL13_0 VDDP WL13_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL13_1 VDDP WL13_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL13_0 VDDP WL13_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL13_1 VDDP WL13_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL14_c0 WL14 WL14_c0 1.5
-cw_WL14_c0 WL14_c0 VSS 1.647f
+cw_WL14_c0 WL14_c0 VSS 1.536f
 rw_WL14_c1 WL14_c0 WL14_c1 1.5
-cw_WL14_c1 WL14_c1 VSS 1.647f
+cw_WL14_c1 WL14_c1 VSS 1.536f
 rw_WL14_c2 WL14_c1 WL14_c2 1.5
-cw_WL14_c2 WL14_c2 VSS 1.647f
+cw_WL14_c2 WL14_c2 VSS 1.536f
 rw_WL14_c3 WL14_c2 WL14_c3 1.5
-cw_WL14_c3 WL14_c3 VSS 1.647f
+cw_WL14_c3 WL14_c3 VSS 1.536f
 rw_WL14_c4 WL14_c3 WL14_c4 1.5
-cw_WL14_c4 WL14_c4 VSS 1.647f
+cw_WL14_c4 WL14_c4 VSS 1.536f
 rw_WL14_c5 WL14_c4 WL14_c5 1.5
-cw_WL14_c5 WL14_c5 VSS 1.647f
+cw_WL14_c5 WL14_c5 VSS 1.536f
 rw_WL14_c6 WL14_c5 WL14_c6 1.5
-cw_WL14_c6 WL14_c6 VSS 1.647f
+cw_WL14_c6 WL14_c6 VSS 1.536f
 rw_WL14_c7 WL14_c6 WL14_c7 1.5
-cw_WL14_c7 WL14_c7 VSS 1.647f
+cw_WL14_c7 WL14_c7 VSS 1.536f
 rw_WL14_c8 WL14_c7 WL14_c8 1.5
-cw_WL14_c8 WL14_c8 VSS 1.647f
+cw_WL14_c8 WL14_c8 VSS 1.536f
 rw_WL14_c9 WL14_c8 WL14_c9 1.5
-cw_WL14_c9 WL14_c9 VSS 1.647f
+cw_WL14_c9 WL14_c9 VSS 1.536f
 rw_WL14_c10 WL14_c9 WL14_c10 1.5
-cw_WL14_c10 WL14_c10 VSS 1.647f
+cw_WL14_c10 WL14_c10 VSS 1.536f
 rw_WL14_c11 WL14_c10 WL14_c11 1.5
-cw_WL14_c11 WL14_c11 VSS 1.647f
+cw_WL14_c11 WL14_c11 VSS 1.536f
 rw_WL14_c12 WL14_c11 WL14_c12 1.5
-cw_WL14_c12 WL14_c12 VSS 1.647f
+cw_WL14_c12 WL14_c12 VSS 1.536f
 rw_WL14_c13 WL14_c12 WL14_c13 1.5
-cw_WL14_c13 WL14_c13 VSS 1.647f
+cw_WL14_c13 WL14_c13 VSS 1.536f
 rw_WL14_c14 WL14_c13 WL14_c14 1.5
-cw_WL14_c14 WL14_c14 VSS 1.647f
+cw_WL14_c14 WL14_c14 VSS 1.536f
 rw_WL14_c15 WL14_c14 WL14_c15 1.5
-xload_WL14_0 VDDP WL14_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL14_1 VDDP WL14_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL14_0 VDDP WL14_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL14_1 VDDP WL14_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 rw_WL15_c0 WL15 WL15_c0 1.5
-cw_WL15_c0 WL15_c0 VSS 1.647f
+cw_WL15_c0 WL15_c0 VSS 1.536f
 rw_WL15_c1 WL15_c0 WL15_c1 1.5
-cw_WL15_c1 WL15_c1 VSS 1.647f
+cw_WL15_c1 WL15_c1 VSS 1.536f
 rw_WL15_c2 WL15_c1 WL15_c2 1.5
-cw_WL15_c2 WL15_c2 VSS 1.647f
+cw_WL15_c2 WL15_c2 VSS 1.536f
 rw_WL15_c3 WL15_c2 WL15_c3 1.5
-cw_WL15_c3 WL15_c3 VSS 1.647f
+cw_WL15_c3 WL15_c3 VSS 1.536f
 rw_WL15_c4 WL15_c3 WL15_c4 1.5
-cw_WL15_c4 WL15_c4 VSS 1.647f
+cw_WL15_c4 WL15_c4 VSS 1.536f
 rw_WL15_c5 WL15_c4 WL15_c5 1.5
-cw_WL15_c5 WL15_c5 VSS 1.647f
+cw_WL15_c5 WL15_c5 VSS 1.536f
 rw_WL15_c6 WL15_c5 WL15_c6 1.5
-cw_WL15_c6 WL15_c6 VSS 1.647f
+cw_WL15_c6 WL15_c6 VSS 1.536f
 rw_WL15_c7 WL15_c6 WL15_c7 1.5
-cw_WL15_c7 WL15_c7 VSS 1.647f
+cw_WL15_c7 WL15_c7 VSS 1.536f
 rw_WL15_c8 WL15_c7 WL15_c8 1.5
-cw_WL15_c8 WL15_c8 VSS 1.647f
+cw_WL15_c8 WL15_c8 VSS 1.536f
 rw_WL15_c9 WL15_c8 WL15_c9 1.5
-cw_WL15_c9 WL15_c9 VSS 1.647f
+cw_WL15_c9 WL15_c9 VSS 1.536f
 rw_WL15_c10 WL15_c9 WL15_c10 1.5
-cw_WL15_c10 WL15_c10 VSS 1.647f
+cw_WL15_c10 WL15_c10 VSS 1.536f
 rw_WL15_c11 WL15_c10 WL15_c11 1.5
-cw_WL15_c11 WL15_c11 VSS 1.647f
+cw_WL15_c11 WL15_c11 VSS 1.536f
 rw_WL15_c12 WL15_c11 WL15_c12 1.5
-cw_WL15_c12 WL15_c12 VSS 1.647f
+cw_WL15_c12 WL15_c12 VSS 1.536f
 rw_WL15_c13 WL15_c12 WL15_c13 1.5
-cw_WL15_c13 WL15_c13 VSS 1.647f
+cw_WL15_c13 WL15_c13 VSS 1.536f
 rw_WL15_c14 WL15_c13 WL15_c14 1.5
-cw_WL15_c14 WL15_c14 VSS 1.647f
+cw_WL15_c14 WL15_c14 VSS 1.536f
 rw_WL15_c15 WL15_c14 WL15_c15 1.5
-xload_WL15_0 VDDP WL15_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.50u m=15
-xload_WL15_1 VDDP WL15_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.50u m=15
+xload_WL15_0 VDDP WL15_c7 VSS VSS sg13_lv_nmos w=0.15u l=1.20u m=15
+xload_WL15_1 VDDP WL15_c7 VDD VSS sg13_lv_nmos w=0.15u l=1.20u m=15
 
 * dummy-row wire, a real row's
 rw_DWL_c0 DWL DWL_c0 1.5
-cw_DWL_c0 DWL_c0 VSS 1.647f
+cw_DWL_c0 DWL_c0 VSS 1.536f
 rw_DWL_c1 DWL_c0 DWL_c1 1.5
-cw_DWL_c1 DWL_c1 VSS 1.647f
+cw_DWL_c1 DWL_c1 VSS 1.536f
 rw_DWL_c2 DWL_c1 DWL_c2 1.5
-cw_DWL_c2 DWL_c2 VSS 1.647f
+cw_DWL_c2 DWL_c2 VSS 1.536f
 rw_DWL_c3 DWL_c2 DWL_c3 1.5
-cw_DWL_c3 DWL_c3 VSS 1.647f
+cw_DWL_c3 DWL_c3 VSS 1.536f
 rw_DWL_c4 DWL_c3 DWL_c4 1.5
-cw_DWL_c4 DWL_c4 VSS 1.647f
+cw_DWL_c4 DWL_c4 VSS 1.536f
 rw_DWL_c5 DWL_c4 DWL_c5 1.5
-cw_DWL_c5 DWL_c5 VSS 1.647f
+cw_DWL_c5 DWL_c5 VSS 1.536f
 rw_DWL_c6 DWL_c5 DWL_c6 1.5
-cw_DWL_c6 DWL_c6 VSS 1.647f
+cw_DWL_c6 DWL_c6 VSS 1.536f
 rw_DWL_c7 DWL_c6 DWL_c7 1.5
-cw_DWL_c7 DWL_c7 VSS 1.647f
+cw_DWL_c7 DWL_c7 VSS 1.536f
 rw_DWL_c8 DWL_c7 DWL_c8 1.5
-cw_DWL_c8 DWL_c8 VSS 1.647f
+cw_DWL_c8 DWL_c8 VSS 1.536f
 rw_DWL_c9 DWL_c8 DWL_c9 1.5
-cw_DWL_c9 DWL_c9 VSS 1.647f
+cw_DWL_c9 DWL_c9 VSS 1.536f
 rw_DWL_c10 DWL_c9 DWL_c10 1.5
-cw_DWL_c10 DWL_c10 VSS 1.647f
+cw_DWL_c10 DWL_c10 VSS 1.536f
 rw_DWL_c11 DWL_c10 DWL_c11 1.5
-cw_DWL_c11 DWL_c11 VSS 1.647f
+cw_DWL_c11 DWL_c11 VSS 1.536f
 rw_DWL_c12 DWL_c11 DWL_c12 1.5
-cw_DWL_c12 DWL_c12 VSS 1.647f
+cw_DWL_c12 DWL_c12 VSS 1.536f
 rw_DWL_c13 DWL_c12 DWL_c13 1.5
-cw_DWL_c13 DWL_c13 VSS 1.647f
+cw_DWL_c13 DWL_c13 VSS 1.536f
 rw_DWL_c14 DWL_c13 DWL_c14 1.5
-cw_DWL_c14 DWL_c14 VSS 1.647f
+cw_DWL_c14 DWL_c14 VSS 1.536f
 rw_DWL_c15 DWL_c14 DWL_c15 1.5
-cw_DWL_c15 DWL_c15 VSS 1.647f
+cw_DWL_c15 DWL_c15 VSS 1.536f
 
 * control-line wire and far loads
 rw_PRE_N_c0 PRE_N PRE_N_c0 1.5
@@ -632,37 +632,37 @@ cw_PRE_N_c14 PRE_N_c14 VSS 0.964f
 rw_PRE_N_c15 PRE_N_c14 PRE_N_c15 1.5
 xload_PRE_N_0 VDDP PRE_N_c7 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u m=15
 rw_WE_c0 WE WE_c0 1.5
-cw_WE_c0 WE_c0 VSS 1.491f
+cw_WE_c0 WE_c0 VSS 1.882f
 rw_WE_c1 WE_c0 WE_c1 1.5
-cw_WE_c1 WE_c1 VSS 1.491f
+cw_WE_c1 WE_c1 VSS 1.882f
 rw_WE_c2 WE_c1 WE_c2 1.5
-cw_WE_c2 WE_c2 VSS 1.491f
+cw_WE_c2 WE_c2 VSS 1.882f
 rw_WE_c3 WE_c2 WE_c3 1.5
-cw_WE_c3 WE_c3 VSS 1.491f
+cw_WE_c3 WE_c3 VSS 1.882f
 rw_WE_c4 WE_c3 WE_c4 1.5
-cw_WE_c4 WE_c4 VSS 1.491f
+cw_WE_c4 WE_c4 VSS 1.882f
 rw_WE_c5 WE_c4 WE_c5 1.5
-cw_WE_c5 WE_c5 VSS 1.491f
+cw_WE_c5 WE_c5 VSS 1.882f
 rw_WE_c6 WE_c5 WE_c6 1.5
-cw_WE_c6 WE_c6 VSS 1.491f
+cw_WE_c6 WE_c6 VSS 1.882f
 rw_WE_c7 WE_c6 WE_c7 1.5
-cw_WE_c7 WE_c7 VSS 1.491f
+cw_WE_c7 WE_c7 VSS 1.882f
 rw_WE_c8 WE_c7 WE_c8 1.5
-cw_WE_c8 WE_c8 VSS 1.491f
+cw_WE_c8 WE_c8 VSS 1.882f
 rw_WE_c9 WE_c8 WE_c9 1.5
-cw_WE_c9 WE_c9 VSS 1.491f
+cw_WE_c9 WE_c9 VSS 1.882f
 rw_WE_c10 WE_c9 WE_c10 1.5
-cw_WE_c10 WE_c10 VSS 1.491f
+cw_WE_c10 WE_c10 VSS 1.882f
 rw_WE_c11 WE_c10 WE_c11 1.5
-cw_WE_c11 WE_c11 VSS 1.491f
+cw_WE_c11 WE_c11 VSS 1.882f
 rw_WE_c12 WE_c11 WE_c12 1.5
-cw_WE_c12 WE_c12 VSS 1.491f
+cw_WE_c12 WE_c12 VSS 1.882f
 rw_WE_c13 WE_c12 WE_c13 1.5
-cw_WE_c13 WE_c13 VSS 1.491f
+cw_WE_c13 WE_c13 VSS 1.882f
 rw_WE_c14 WE_c13 WE_c14 1.5
-cw_WE_c14 WE_c14 VSS 1.491f
+cw_WE_c14 WE_c14 VSS 1.882f
 rw_WE_c15 WE_c14 WE_c15 1.5
-xload_WE_0 VSS WE_c7 VSS VSS sg13_lv_nmos w=3.30u l=0.13u m=15
+xload_WE_0 VSS WE_c7 VSS VSS sg13_lv_nmos w=5.30u l=0.13u m=15
 xload_WE_1 VDDP WE_c7 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u m=15
 rw_SAE_c0 SAE SAE_c0 1.5
 cw_SAE_c0 SAE_c0 VSS 6.919f

@@ -25,11 +25,11 @@ WIRE_FARADS = read_loads(LOADS_FILE)
 # device, drain, source and bulk
 # A row's two access devices see a cell storing 0 on one side and 1 on the other, so
 # one inverts and draws read current from the precharge level like a real cell.
-WORD_LINE_LOADS = [["sg13_lv_nmos w=0.15u l=1.50u", "VDDP", "VSS", "VSS"],
-                   ["sg13_lv_nmos w=0.15u l=1.50u", "VDDP", "VDD", "VSS"]]
+WORD_LINE_LOADS = [["sg13_lv_nmos w=0.15u l=1.20u", "VDDP", "VSS", "VSS"],
+                   ["sg13_lv_nmos w=0.15u l=1.20u", "VDDP", "VDD", "VSS"]]
 COLUMN_LOADS = {
     "PRE_N": [["sg13_lv_pmos w=1.50u l=0.13u", "VDDP", "VDDP", "VDDP"]],
-    "WE": [["sg13_lv_nmos w=3.30u l=0.13u", "VSS", "VSS", "VSS"],
+    "WE": [["sg13_lv_nmos w=5.30u l=0.13u", "VSS", "VSS", "VSS"],
            ["sg13_lv_pmos w=0.60u l=0.13u", "VDDP", "VDDP", "VDDP"]],
     "SAE": [["sg13_lv_nmos w=0.15u l=2.00u", "VSS", "VSS", "VSS"],
             ["sg13_lv_nmos w=1.20u l=0.13u", "VSS", "VSS", "VSS"],

@@ -7,7 +7,8 @@ E {}
 T {6T bitcell} -340 -320 0 0 0.4 0.4 {}
 T {pull-up, weakest device and long so that a write wins} 40 -180 0 0 0.2 0.2 {}
 T {pull-down, several times the access strength for read stability} 40 150 0 0 0.2 0.2 {}
-T {access, long to set the read current for the development window and lower its mismatch} -340 90 0 0 0.2 0.2 {}
+T {access, long to set the read current for the development window and lower its mismatch,
+short enough to flip the cell within 1.0 ns at 1.08 V and 125 C} -340 90 0 0 0.2 0.2 {}
 N -340 -200 20 -200 {}
 N 20 -200 280 -200 {}
 N 20 -200 20 -130 {}
@@ -55,8 +56,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPU1 l=1.00u w=0.15u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 1 {name=MPU2 l=1.00u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MPD1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 1 {name=MPD2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MAX1 l=1.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 1 {name=MAX2 l=1.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MAX1 l=1.20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 1 {name=MAX2 l=1.20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -100 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -100 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 100 0 0 {name=l3 lab=VSS}

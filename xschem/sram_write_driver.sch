@@ -6,8 +6,8 @@ S {}
 E {}
 T {Write driver} -520 -420 0 0 0.4 0.4 {}
 T {data and enable inverters} -500 -360 0 0 0.2 0.2 {}
-T {pull-down stacks, sized for the 55 fF bit line,
-cell flipped within 0.5 ns at ss_cold} 40 250 0 0 0.2 0.2 {}
+T {pull-down stacks, 2 um so that the 55 fF bit line
+is low soon after the word line rises, slow and hot} 40 250 0 0 0.2 0.2 {}
 T {pull-down stacks, matched
 to XMPL1 and XMPL2} 640 250 0 0 0.2 0.2 {}
 T {cross-coupled pair, holds the high
@@ -98,18 +98,18 @@ C {lab_pin.sym} -180 200 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} -480 80 0 1 {name=l6 lab=WE}
 C {lab_pin.sym} -260 40 0 0 {name=l7 lab=WE}
 C {lab_pin.sym} -120 40 0 1 {name=l8 lab=WEB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=MPL1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=MPL1 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 140 120 0 0 {name=l10 lab=DLB}
 C {lab_pin.sym} 220 165 0 1 {name=l11 lab=NPL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 210 0 0 {name=MPL2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 210 0 0 {name=MPL2 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 210 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 140 210 0 0 {name=l13 lab=WE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 1 {name=MPR1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 1 {name=MPR1 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 120 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 680 120 0 1 {name=l15 lab=DL}
 C {lab_pin.sym} 600 165 0 0 {name=l16 lab=NPR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 210 0 1 {name=MPR2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 210 0 1 {name=MPR2 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 210 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 680 210 0 1 {name=l18 lab=WE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -100 0 1 {name=MXP1 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
