@@ -123,7 +123,7 @@ pd-window: $(NETLISTS) layout
 	scripts/pd_window.sh
 
 # shortest benches at the crossings of the specification's ranges, outside signoff
-CROSSINGS := ss_cold_high ss_hot ff_hot_low ff_cold ff_passives_wcs ss_passives_bcs
+CROSSINGS := ss_cold_high sf_hot ff_hot_low ff_cold ff_passives_wcs ss_passives_bcs
 crossings: $(NETLISTS) layout
 	signoff extract signoff/sram_column.toml
 	@printf '%s\n' $(CROSSINGS) | xargs -P 6 -I{} sh -c \

@@ -15,6 +15,7 @@ case $corner in
   fs_hot)  mos=fs; rc=typ; hbt=typ; vdd=1.08; temp=125 ;;
   ss_cold_high) mos=ss; rc=wcs; hbt=wcs; vdd=1.32; temp=-40 ;;
   ss_hot)  mos=ss; rc=wcs; hbt=wcs; vdd=1.08; temp=125 ;;
+  sf_hot)  mos=sf; rc=typ; hbt=typ; vdd=1.08; temp=125 ;;
   ff_hot_low) mos=ff; rc=bcs; hbt=bcs; vdd=1.08; temp=125 ;;
   ff_cold) mos=ff; rc=bcs; hbt=bcs; vdd=1.32; temp=-40 ;;
   ff_passives_wcs) mos=ff; rc=wcs; hbt=wcs; vdd=1.32; temp=125 ;;
