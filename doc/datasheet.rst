@@ -165,7 +165,7 @@ tCH, PD inside tPD before an enabled edge, and an access before tWAKE.
 Characterisation
 ----------------
 
-Every figure below comes from the clean-clone CI run started 2026-12-25 12:40 UTC. The macro's 16 columns and the slice's
+Every figure below comes from the clean-clone CI run started 2026-12-25 22:25 UTC at commit 6dd0dc2, at the corners tt, ss_cold, ff_hot, sf_cold, fs_hot and ss_hot. The macro's 16 columns and the slice's
 column are the drawn column's extraction (capacitance only), and the sense
 amplifier's offset is that of its own drawn extraction. The decoder, control,
 sense-enable timing, header and dummy row are schematic netlists; each line that
@@ -189,7 +189,7 @@ end of the word line (``benches/plots/plot_read.sp``, nominal process):
 .. image:: read_waveforms.png
 
 The bit-line differential at SAE over the 30 mismatch samples of every corner,
-from the slice runs of the clean-clone CI run started 2026-12-25 12:40 UTC:
+from the slice runs of the clean-clone CI run started 2026-12-25 22:25 UTC:
 
 .. image:: bl_differential.png
 
@@ -202,11 +202,11 @@ Power and leakage
 -----------------
 
 With alternating reads and writes at 100 MHz at tt (1.2 V, 27 C) the macro draws
-370.1 uW from VDD (``macro_tt`` bench), against the limit of 400 uW. In that
+372.7 uW from VDD (``macro_tt`` bench), against the limit of 400 uW. In that
 pattern D changes in every cycle: each read cycle puts on D a word that toggles
 half of its bits on the way to the next write, so each D bit rises 0.254 times a
 cycle, about the 0.25 of random data. Asleep at
-ff_hot (1.32 V, 125 C) it leaks 17.3 nA a bit, 4.4 uA for the 256 bits
+ff_hot (1.32 V, 125 C) it leaks 18.0 nA a bit, 4.6 uA for the 256 bits
 (``leakage`` bench), against the stretch aim of 5 nA a bit, which is not met. The
 design notes split the leakage into cells, header and the rest of the periphery.
 
@@ -223,7 +223,7 @@ Layout
 ------
 
 One column is drawn: 16 cells, precharge, write driver, sense amplifier and output
-latch in 3.0 um by 114.2 um (342.6 um2), so the 16 columns take 5,482 um2. The
+latch in 3.0 um by 115.2 um (345.6 um2), so the 16 columns take 5,529 um2. The
 decoder, control, timing and header are not drawn, and the macro's area is not
 given here. The column passes the kit's DRC deck and LVS against its schematic.
 

@@ -16,11 +16,12 @@ Read current too high for small-swing read
    With a 0.20 um access device the cell drew 26 uA at ss_cold and 62 uA at ff_hot
    (DC, bit line at VDD). The first slice run at tt developed 365 mV at SAE against
    the limit of 150 mV, because even the shortest self-timed word-line pulse lasts
-   about 0.35 ns. The access device is now 1.5 um long, and each bit line carries a
-   kit MIM capacitor (4.55 um square) so that the differential at SAE lands between
-   64 mV and 88 mV at the five corners (slice, nominal). A 2 um access device gave
-   a write flip of 0.80 ns at fs_hot, too close to the 1.0 ns limit once mismatch is
-   added, so 1.5 um was kept (0.58 ns at fs_hot).
+   about 0.35 ns. The access device was made 1.5 um long, and each bit line was
+   given a kit MIM capacitor (4.55 um square) so that the differential at SAE landed
+   between 64 mV and 88 mV at the five corners (slice, nominal). A 2 um access device
+   gave a write flip of 0.80 ns at fs_hot, too close to the 1.0 ns limit once
+   mismatch is added, so 1.5 um was kept (0.58 ns at fs_hot). The access device is
+   now 1.2 um long (see Write too slow at ss_hot).
 
 Bit-line MIM capacitor against the column pitch
    The first cut put a 4.55 um square kit MIM on each bit line with the bit line on
@@ -176,8 +177,53 @@ Write flip measured from an earlier word line
    flip is measured from the word line, so flip_ns grew although the cell flips
    earlier than before. WE is now a NAND2 of double strength and an inv_8 from WLEN,
    two stages fewer than the NOR2B and the buffer. An inv_16 on WE was slower,
-   because the NAND2 could not drive it. The worst flip of 30 samples is 0.90 ns at
-   fs_hot (0.82 ns with the first cut's blocks), against the limit of 1.0 ns.
+   because the NAND2 could not drive it. The worst flip of 30 samples was then
+   0.90 ns at fs_hot (0.82 ns with the first cut's blocks), against the limit of
+   1.0 ns.
+
+Write too slow at ss_hot
+   The locked corners held no slow NMOS at 125 C, and the crossings had run ss_hot
+   (ss, 1.08 V, 125 C, passives wcs) only on the schematic netlists, where the flip
+   took 0.68 ns. With the column extracted, the slice at ss_hot flipped the cell
+   1.079 ns after the word line at nominal process and 1.159 ns in its worst of 30
+   samples, and the whole macro's word took 1.115 ns, against 1.0 ns. WE reached
+   50% only 0.14 ns before the word line, the bit line reached 0.1 V 0.42 ns after
+   it through the 1 um stacks of the write driver, and the cell then took 0.66 ns
+   more through its 1.5 um access device. Copies of the slice deck at ss_hot, with
+   the extracted column's devices and the stand-in loads edited, gave at nominal
+   process:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Flip (ns)
+      * - None
+        - 1.079
+      * - Stacks 2 um
+        - 0.970
+      * - Stacks 3 um, whose gates slow WE
+        - 0.957
+      * - Access device 1.2 um
+        - 0.909
+      * - Stacks 2 um, access device 1.3 um
+        - 0.853
+      * - Stacks 2 um, access device 1.2 um
+        - 0.798
+      * - The same, with WE gated by ACT, which delays PRE_N
+        - 0.846
+      * - Pull-up 0.7 um or 1.5 um long
+        - 1.082, 1.133
+
+   The pull-up is not the lever, because QB rises through it once Q has fallen.
+   The write driver's stacks are now 2 um wide and the access devices 1.2 um long,
+   drawn in the same cell. In the clean-clone CI run started 2026-12-25 22:25 UTC
+   the worst flip of 30 samples is 0.862 ns at ss_hot and 0.670 ns at fs_hot, and
+   the whole macro's word flips in 0.840 ns at ss_hot. The stronger cell raises the
+   largest differential at SAE from 96.1 mV to 107.6 mV (ss_cold), the smallest
+   from 51.9 mV (ff_hot) to 58.7 mV (ss_hot), and the sleep leakage from 17.3 nA
+   to 18.0 nA a bit, and lowers the smallest noise margin from 219 mV to 206 mV
+   (fs_hot). Read access is 2.871 ns at ss_hot and 2.868 ns at ss_cold.
 
 Read path at ss_cold, second cut
    The macro bench at ss_cold, first read of word 0, measured at the far column
@@ -644,13 +690,12 @@ SAE to SO on the drawn amplifier
    SAE line, so they are longer than the 0.49 ns measured with an ideal 50 ps edge.
 
 Margin on the drawn amplifier
-   The clean-clone CI run started 2026-12-25 12:40 UTC (commit 780a1b0) gave the
+   The clean-clone CI run started 2026-12-25 22:25 UTC (commit 6dd0dc2) gave the
    following, each over 30 mismatch samples: the smallest differential at SAE is
    the slice's bl_diff_min_mv, the offsets are ``sa_offset``'s signed figures, and
    the margin is the smallest differential less the worst offset at the same
    corner. The last column is the smallest differential less the mean offset's
-   magnitude, in the offset's deviations. The run of 12:07 UTC gave the same
-   figures. All figures in mV:
+   magnitude, in the offset's deviations. All figures in mV:
 
    .. list-table::
       :header-rows: 1
@@ -662,44 +707,49 @@ Margin on the drawn amplifier
         - Margin
         - Margin in deviations
       * - tt
-        - 63.7
+        - 76.5
         - -0.2, 9.1
         - 29.7
-        - 34.1
-        - 7.0
+        - 46.8
+        - 8.4
       * - ss_cold
-        - 73.6
+        - 86.3
         - -1.2, 9.0
         - 29.1
-        - 44.6
-        - 8.1
+        - 57.2
+        - 9.5
       * - ff_hot
-        - 51.9
+        - 61.5
         - 0.6, 9.3
         - 30.9
-        - 21.0
-        - 5.5
+        - 30.6
+        - 6.5
       * - sf_cold
-        - 66.5
+        - 78.3
         - -0.6, 12.2
         - 44.7
-        - 21.8
-        - 5.4
+        - 33.6
+        - 6.4
       * - fs_hot
-        - 55.7
+        - 66.5
         - 0.4, 9.5
         - 32.2
-        - 23.5
-        - 5.8
+        - 34.3
+        - 7.0
+      * - ss_hot
+        - 58.7
+        - -0.6, 8.9
+        - 28.4
+        - 30.3
+        - 6.5
 
-   The margin is above the plan's 20 mV aim at every corner, thinnest at ff_hot
-   (21.0 mV). The goal sense_margin_mv takes the worst figure of each row over all
-   corners, the smallest differential of any corner (51.9 mV, ff_hot) less the
-   worst offset of any corner (44.7 mV, sf_cold), and prints 7.3 mV, above its
-   bound of 0 but not the margin of any one corner. For it to reach 20 mV, the
-   worst offset at sf_cold would have to fall by 12.8 mV. The worst offset is above the 25 mV target of the stretch row
-   sense_offset at every corner, through sample 16, so that row stays a printed
-   stretch figure.
+   The margin is above the plan's 20 mV aim at every corner, thinnest at ss_hot
+   (30.3 mV). The goal sense_margin_mv takes the worst figure of each row over all
+   corners, the smallest differential of any corner (58.7 mV, ss_hot) less the
+   worst offset of any corner (44.7 mV, sf_cold), and prints 14.0 mV, above its
+   bound of 0 but not the margin of any one corner. The worst offset is above the
+   25 mV target of the stretch row sense_offset at every corner, through sample 16,
+   so that row stays a printed stretch figure.
 
 Power
 -----
@@ -722,15 +772,17 @@ Power at random data
    a cycle. The data latches were open through every read, so each toggle also
    drove DL and its 48 fF strap in every column. They now open only while CLK is
    low before a write, and the DL strap ends at the write driver.
-   In the clean-clone CI run started 2026-12-25 12:40 UTC the power row gave 370.1 uW at tt with
+   In the clean-clone CI run started 2026-12-25 22:25 UTC the power row gave 372.7 uW at tt with
    this pattern, against the limit of 400 uW.
 
 Sleep leakage
 -------------
 
-The stretch row sleep_leakage gives 17.4 nA a bit at ff_hot (1.32 V, 125 C)
-against 5 nA. A copy of the leakage bench with a 0 V source in each column's cell
-supply and one in the header's source split it as follows:
+The stretch row sleep_leakage gives 18.0 nA a bit at ff_hot (1.32 V, 125 C)
+against 5 nA in the clean-clone CI run started 2026-12-25 22:25 UTC, and gave
+17.3 nA before the access devices were shortened to 1.2 um. Before that change a
+copy of the leakage bench with a 0 V source in each column's cell supply and one
+in the header's source split it as follows:
 
 .. list-table::
    :header-rows: 1
@@ -908,10 +960,9 @@ Crossings of the ranges
 
 ``make crossings`` runs the cell bench (snm) and the one-column slice at corners
 that the specification's ranges allow but the locked corners do not cover, at
-nominal process, outside CI. The run of 2026-12-24 used the schematic netlists with
-the output-latch enable at SAE and the column's schematic, which leaves out the
-bit-line wiring that the extracted column carries. Every read was correct and SO and SOB were never high together at every
-crossing, so no block needed mending:
+nominal process, outside CI, with the column extracted. The run of 2026-12-25
+22:22 UTC at commit 6dd0dc2 gave the figures below. Every read was correct and SO
+and SOB were never high together at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -924,43 +975,44 @@ crossing, so no block needed mending:
      - Bit line at the next word line, less VDDP (mV)
    * - ss_cold_high
      - ss, 1.32 V, -40 C, wcs
-     - 405
-     - 0.36
-     - 116
-     - -39
-   * - ss_hot
-     - ss, 1.08 V, 125 C, wcs
-     - 301
-     - 0.68
-     - 76
-     - -35
+     - 390
+     - 0.44
+     - 92
+     - -48
+   * - sf_hot
+     - sf, 1.08 V, 125 C, typ
+     - 281
+     - 0.76
+     - 55
+     - -37
    * - ff_hot_low
      - ff, 1.08 V, 125 C, bcs
-     - 243
-     - 0.57
-     - 74
-     - -36
+     - 230
+     - 0.61
+     - 62
+     - -38
    * - ff_cold
      - ff, 1.32 V, -40 C, bcs
-     - 347
-     - 0.28
-     - 115
-     - -42
+     - 330
+     - 0.32
+     - 97
+     - -50
    * - ff_passives_wcs
      - ff, 1.32 V, 125 C, wcs
-     - 285
-     - 0.53
-     - 78
-     - -46
+     - 270
+     - 0.52
+     - 66
+     - -51
    * - ss_passives_bcs
      - ss, 1.08 V, -40 C, bcs
-     - 310
-     - 0.42
-     - 115
-     - -29
+     - 298
+     - 0.61
+     - 93
+     - -35
 
-ss_hot gives the slowest write, 0.68 ns without mismatch, so it is the case to
-watch when the write path changes. No mismatch run was made at the crossings.
+sf_hot gives the slowest write of the crossings, 0.76 ns without mismatch. No
+mismatch run was made at the crossings. ss_hot (ss, 1.08 V, 125 C, wcs), where the
+write is slowest of all, is a locked corner, so every row runs there in CI.
 
 Simulator settings
 ------------------
@@ -1069,7 +1121,19 @@ Whole run time
    the power-down-entry and wake benches 17 each, the macro 16, macro_tt 11) in
    21.9 minutes of wall time, the faults 54 s, and the whole of ``.ci/run``
    23.0 minutes. macro_tt is the longest single run at 11.0 minutes, over the
-   plan's 8 minutes a run. The row ci_run_time is gone from ``signoff/pending``.
+   plan's 8 minutes a run. The row ci_run_time was then taken out of
+   ``signoff/pending``.
+
+   With ss_hot locked as a sixth corner, every bench runs once more. In the
+   clean-clone CI run started 2026-12-25 22:25 UTC (commit 6dd0dc2) the benches
+   took 224 core-minutes (the slice 72, the co-simulation 41, the macro 24, the
+   power-down-entry bench 22, the wake bench 20) in 29.0 minutes of wall time, the
+   faults 65 s, and the whole of ``.ci/run`` 30.6 minutes. Starting the 180 short
+   offset runs after the power-down-entry and power-up benches, so that they fill
+   the cores at the end, gave 31.9 minutes with the same figures (run of 23:01 UTC
+   at b31bf35): the long whole-macro runs then overlapped one another and each took
+   12% to 19% longer. The earlier order is kept, and ci_run_time stands in
+   ``signoff/pending`` again.
 
 Timed model
 -----------
@@ -1258,9 +1322,11 @@ Timing-chain slip
    The planted slip now sits between the inv_4 and the inv_8, where its weak output
    drives the inv_8. It is caught by slice_read_access, a row of the slice at
    nominal process that keeps 0.3 ns of the specification's 3.5 ns for the wire
-   that drawing the periphery adds (3.509 ns at ss_cold in the faults of the clean-clone CI run started 2026-12-25 12:40 UTC,
-   against 2.940 ns without the fault). The fault therefore reruns five
-   slice runs of under a minute instead of five macro runs.
+   that drawing the periphery adds (3.471 ns at ss_cold in the faults of the
+   clean-clone CI run started 2026-12-25 22:25 UTC, against 2.904 ns without the
+   fault). The fault therefore reruns six slice runs of under a minute instead of
+   six macro runs. At ss_hot the slipped slice reads in 3.577 ns, and its last
+   precharge falls after the deck's 38 ns end, so that run gives no value.
 
 Self-test
 ---------

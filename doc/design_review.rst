@@ -25,8 +25,8 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
      - blocker
      - The word-line pulse ends development. Its end is the arrival of a dummy
        row, driven through copies of the decode gates, at the far end of the
-       array. The access device is 1.5 um long and each bit line carries a kit
-       MIM capacitor, so the differential lands between 40 mV and 130 mV.
+       array. The access device is 1.2 um long and each bit line carries a
+       32 fF gate load (R4.2), so the differential lands between 40 mV and 130 mV.
      - Row bl_differential, and the slice's printed smallest differential
        (``bl_diff_min_mv``), 30 samples at every corner.
    * - DR2
@@ -228,10 +228,11 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        and the pair's area was not raised (design notes).
      - Stretch row sense_offset and the goal sense_margin_mv on the extracted
        amplifier, 30 samples at every corner, and ``signoff/sram_sense_amp.toml``.
-       In the clean-clone CI run started 2026-12-25 12:40 UTC the worst
-       offset is 44.7 mV (sf_cold, sample 16), and the smallest differential less the worst offset at the
-       same corner is at least 21.0 mV (ff_hot). The goal, which combines the
-       worst figures of different corners, prints 7.3 mV.
+       In the clean-clone CI run started 2026-12-25 22:25 UTC the worst
+       offset is 44.7 mV (sf_cold, sample 16), and the smallest differential less
+       the worst offset at the same corner is at least 30.3 mV (ss_hot). The
+       goal, which combines the worst figures of different corners, prints
+       14.0 mV.
    * - R5.2
      - Stand-in loads of 0.5 fF a line for every absent column and the dummy row,
        against 1.66 fF to 6.91 fF in the extraction.
@@ -251,8 +252,8 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
        the columns' loads, and the array deck repeats the slice's waveforms as
        behavioural sources. Each stage is rounded up to the model's 1 ps.
      - Rows model_access and model_not_optimistic (``model`` bench, every
-       corner). In the clean-clone CI run started 2026-12-25 12:40 UTC the model is 0.29% (ff_hot) to
-       1.25% (fs_hot) slower than the transistors.
+       corner). In the clean-clone CI run started 2026-12-25 22:25 UTC the model is 0.29%
+       (tt) to 1.48% (fs_hot) slower than the transistors.
    * - R5.4
      - macro_tt toggled D 0.12 times a bit a cycle, half of random data, and DL
        ran on a 48 fF strap down the whole column.
@@ -260,7 +261,7 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
      - D toggles 0.254 times a bit a cycle, the data latches open only before a
        write, and the DL strap ends at the write driver (23.1 fF). The datasheet
        states the activity with the power row.
-     - Row power. 370.1 uW at tt in the clean-clone CI run started 2026-12-25 12:40 UTC.
+     - Row power. 372.7 uW at tt in the clean-clone CI run started 2026-12-25 22:25 UTC.
    * - R5.5
      - The column's own bench drove SAE, LE and VDDP from ideal sources.
      - minor
@@ -286,3 +287,9 @@ run that shows it. The signoff rows named here are in ``signoff/sram16x16.toml``
      - The compare sends an unknown match to the failure branch, so an unknown
        bit counts as a failure.
      - Row bist_bench: the three unknown cases of ``tests/cases/bist_faults.txt``.
+   * - R5.9
+     - Write at ss_hot (ss, 1.08 V, 125 C), extracted column: the cell flips
+       1.08 ns after the word line.
+     - major
+     - Access device 1.2 um long, write-driver stacks 2 um wide.
+     - Rows write_mismatch and write_flip_word at ss_hot.

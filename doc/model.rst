@@ -166,9 +166,9 @@ Results
 -------
 
 The figures below are the ``model`` bench's in the clean-clone CI run started
-2026-12-25 12:40 UTC (commit 780a1b0), and the parameter sets in ``rtl/`` are
-copied from its run folders. Each stage is given as the set holds it, rounded up
-to 1 ps. Times are in ns, and the last column is ``model_over_transistors_pct``.
+2026-12-25 22:25 UTC (commit 6dd0dc2), and the parameter sets in ``rtl/`` equal
+those of its run folders. Each stage is given as the set holds it, rounded up to
+1 ps. Times are in ns, and the last column is ``model_over_transistors_pct``.
 
 .. list-table::
    :header-rows: 1
@@ -184,55 +184,64 @@ to 1 ps. Times are in ns, and the last column is ``model_over_transistors_pct``.
      - Model over transistors (%)
    * - tt
      - 0.131
-     - 0.283
-     - 0.707
-     - 0.427
-     - 0.290
-     - 1.838
-     - 1.8245
-     - 0.74
+     - 0.279
+     - 0.690
+     - 0.422
+     - 0.297
+     - 1.819
+     - 1.8138
+     - 0.29
    * - ss_cold
      - 0.193
-     - 0.444
-     - 1.102
-     - 0.718
-     - 0.484
-     - 2.941
-     - 2.9065
-     - 1.19
+     - 0.439
+     - 1.070
+     - 0.716
+     - 0.490
+     - 2.908
+     - 2.8777
+     - 1.05
    * - ff_hot
      - 0.104
-     - 0.210
-     - 0.523
-     - 0.310
-     - 0.222
-     - 1.369
-     - 1.3651
-     - 0.29
+     - 0.207
+     - 0.513
+     - 0.307
+     - 0.228
+     - 1.359
+     - 1.3466
+     - 0.92
    * - sf_cold
      - 0.163
-     - 0.353
-     - 0.856
-     - 0.557
-     - 0.378
-     - 2.307
-     - 2.2805
-     - 1.16
+     - 0.348
+     - 0.827
+     - 0.548
+     - 0.377
+     - 2.263
+     - 2.2458
+     - 0.77
    * - fs_hot
      - 0.166
-     - 0.362
-     - 0.919
-     - 0.532
-     - 0.394
-     - 2.373
-     - 2.3438
-     - 1.25
+     - 0.355
+     - 0.898
+     - 0.528
+     - 0.395
+     - 2.342
+     - 2.3078
+     - 1.48
+   * - ss_hot
+     - 0.194
+     - 0.430
+     - 1.063
+     - 0.712
+     - 0.506
+     - 2.905
+     - 2.8722
+     - 1.14
 
-The model is 0.29% (ff_hot) to 1.25% (fs_hot) slower than the transistors at
-every corner. The earlier bench, whose control and timing decks each ran alone on
+The model is 0.29% (tt) to 1.48% (fs_hot) slower than the transistors at every
+corner. The earlier bench, whose control and timing decks each ran alone on
 their own header and drove the next block with straight ramps, gave a model 2.4%
 to 3.2% faster than the transistors in the clean-clone CI run of 2026-12-25 03:56
-UTC. The bench took 65 s to 81 s of CPU in the simulators a corner, about half of
+UTC. The bench took 76 s to 98 s of CPU in the simulators a corner, about half of
 it in the whole-macro read.
 
 A delay cell added between the SAE gate's inv_4 and the SAE driver (the planted
@@ -240,8 +249,9 @@ fault ``tests/faults/se_timing_slip.patch``) moves the model and the transistors
 together, so model_access still passes. The fault is caught by the slice's own
 row slice_read_access (nominal process, at most 3.2 ns, which keeps 0.3 ns of the
 specification's 3.5 ns for the wire that drawing the periphery adds). In the
-faults of the CI run the slice read in 3.509 ns at ss_cold with the fault, against
-2.940 ns without it.
+faults of the CI run the slice read in 3.471 ns at ss_cold with the fault, against
+2.904 ns without it, and at ss_hot it read in 3.577 ns but ended before its last
+precharge, so that run gave no value.
 
 The tests of the bench's measurement code run with
 ``python3 -m unittest discover -s tests/model``.
