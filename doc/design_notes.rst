@@ -1131,9 +1131,10 @@ Whole run time
    faults 65 s, and the whole of ``.ci/run`` 30.6 minutes. Starting the 180 short
    offset runs after the power-down-entry and power-up benches, so that they fill
    the cores at the end, gave 31.9 minutes with the same figures (run of 23:01 UTC
-   at b31bf35): the long whole-macro runs then overlapped one another and each took
-   12% to 19% longer. The earlier order is kept, and ci_run_time stands in
-   ``signoff/pending`` again.
+   at b31bf35), and the earlier order, restored, gave 31.9 minutes again (run of
+   23:38 UTC at 8c110cc). The benches took 224, 241 and 235 core-minutes in the
+   three runs, so the run time follows the machine's speed more than the order.
+   The earlier order is kept, and ci_run_time stands in ``signoff/pending`` again.
 
 Timed model
 -----------
