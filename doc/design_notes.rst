@@ -1132,8 +1132,9 @@ Whole run time
    offset runs after the power-down-entry and power-up benches, so that they fill
    the cores at the end, gave 31.9 minutes with the same figures (run of 23:01 UTC
    at b31bf35), and the earlier order, restored, gave 31.9 minutes again (run of
-   23:38 UTC at 8c110cc). The benches took 224, 241 and 235 core-minutes in the
-   three runs, so the run time follows the machine's speed more than the order.
+   23:38 UTC at 8c110cc), and 35.7 minutes in the run of 2026-12-26 00:11 UTC at
+   ee2a2aa. The benches took 224, 241, 235 and 259 core-minutes in the four runs,
+   so the run time follows the machine's speed more than the order.
    The earlier order is kept, and ci_run_time stands in ``signoff/pending`` again.
 
 Timed model

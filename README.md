@@ -147,8 +147,8 @@ Wall time of each run in the CI run (one thread a run, eight at once, no other s
 | column (column alone) | 11 s, 11 s | 3 | 0.5 |
 | sa_tran (sense amplifier alone) | 3 s, 3 s | 3 | 0.1 |
 
-Together the benches take 224 core-minutes, and the macro's benches ran in 29.0 minutes of wall time. The faults add 65 s, the slice at six corners under the timing-chain slip, the cell bench's samples under the swapped sizes and one run of the self-test bench. The sign-off of all three configurations took 30 minutes and the whole of `.ci/run` 30.6 minutes of wall time on 8 cores. Two later clean-clone runs with the same figures took 31.9 minutes each (224 to 241 core-minutes of benches over the three runs), over the aim of 30 minutes, so the item ci_run_time stands in `signoff/pending`. The sixth corner, ss_hot, added a sixth run of every bench. macro_tt is the longest single run, 12.7 minutes against the plan's 8 minutes a run.
+Together the benches take 224 core-minutes, and the macro's benches ran in 29.0 minutes of wall time. The faults add 65 s, the slice at six corners under the timing-chain slip, the cell bench's samples under the swapped sizes and one run of the self-test bench. The sign-off of all three configurations took 30 minutes and the whole of `.ci/run` 30.6 minutes of wall time on 8 cores. Three later clean-clone runs with the same figures took 31.9, 31.9 and 35.7 minutes (224 to 259 core-minutes of benches over the four runs), over the aim of 30 minutes, so the item ci_run_time stands in `signoff/pending`. The sixth corner, ss_hot, added a sixth run of every bench. macro_tt is the longest single run, 12.7 minutes against the plan's 8 minutes a run.
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, one row each, and CI prints it. Every binding row of the specification is met at every corner, ss_hot among them. The whole of `.ci/run` takes 30.6 to 31.9 minutes, over the aim of 30 minutes (ci_run_time). The stretch rows sleep_leakage and sense_offset are printed and unmet (sense_offset by 19.7 mV at sf_cold; sample 16 is the worst at every corner, and the next worst is 21.6 mV, at sf_cold). The specification's own script for the latch-up and wide-line rules is not written, because signoff's DRC runs the kit's deck that holds those rules, and the replica-bitline read that the specification allows later is not built. The sense amplifier's input pair has poly dummies at both ends of its row, not diffusion dummies: drawn diffusion dummies passed DRC and LVS, but Magic's extraction gave the shared TAIL diffusion to a dummy a second time (design notes).
+Everything that is not met stands in `signoff/pending`, one row each, and CI prints it. Every binding row of the specification is met at every corner, ss_hot among them. The whole of `.ci/run` takes 30.6 to 35.7 minutes, over the aim of 30 minutes (ci_run_time). The stretch rows sleep_leakage and sense_offset are printed and unmet (sense_offset by 19.7 mV at sf_cold; sample 16 is the worst at every corner, and the next worst is 21.6 mV, at sf_cold). The specification's own script for the latch-up and wide-line rules is not written, because signoff's DRC runs the kit's deck that holds those rules, and the replica-bitline read that the specification allows later is not built. The sense amplifier's input pair has poly dummies at both ends of its row, not diffusion dummies: drawn diffusion dummies passed DRC and LVS, but Magic's extraction gave the shared TAIL diffusion to a dummy a second time (design notes).
